@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, test and sign-off targets of truboost
+# ----------------------------------------------------------------------------
+
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
+CORNER  ?= tt
+
+REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
+                     'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)'
+
+.PHONY: all netlist rtl synth stress test sim signoff clean
+
+all: netlist rtl synth stress
+
+netlist:
+	$(TCLSH) scripts/netlist.tcl
+
+rtl:
+	$(TCLSH) scripts/rtl.tcl
+
+synth:
+	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
+	$(TCLSH) scripts/counter_spice.tcl
+
+stress: netlist
+	$(TCLSH) scripts/save_nodes.tcl regulation $(REGULATION_VECTORS)
+
+test: all
+	$(TCLSH) tests/all.tcl
+
+sim: all
+	$(SIGNOFF) sim signoff/truboost.toml regulation --corner $(CORNER)
+
+signoff: all
+	$(SIGNOFF) run signoff/truboost.toml
+
+clean:
+	$(TCLSH) scripts/clean.tcl

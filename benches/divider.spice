@@ -1,0 +1,170 @@
+truboost divider and discharge testbench
+
+* ----------------------------------------------------------------------------
+* divider.spice  divider and discharge block testbench
+* ----------------------------------------------------------------------------
+
+.param vdd = 1.8
+
+* ----------------------------------------------------------------------------
+* Supplies and enable
+* ----------------------------------------------------------------------------
+
+vvdd      vdd      0  {vdd}
+vvdd_ramp vdd_ramp 0  {vdd}
+vvdd_comp vdd_comp 0  {vdd}
+
+ven      en_src 0  pwl(0 {vdd}  2u {vdd}  2.0005u 0)
+ren      en_src en 500
+
+ven_ramp en_ramp_src 0  pwl(0 0  1u 0  1.0005u {vdd})
+ren_ramp en_ramp_src en_ramp 500
+
+* ----------------------------------------------------------------------------
+* Divider, output held by a source
+* ----------------------------------------------------------------------------
+
+* VOUT steps by 50 mV at 1 us and returns at 1.5 us. EN falls at 2 us.
+vout     vout 0  pwl(0 4.2  1u 4.2  1.001u 4.25  1.5u 4.25  1.501u 4.2)
+xdiv     vout tap en vdd 0 divider
+
+* The comparator loads the tap with its input pair. CLK is held low, so the
+* kickback is left to the offset testbench.
+vref     vref_src 0  0.9
+rref     vref_src vref 10k
+vclk     clk_src 0   0
+rclk     clk_src clk 500
+xcomp    tap vref clk en hold run vdd_comp 0 strongarm
+
+* ----------------------------------------------------------------------------
+* Divider, start-up from a discharged output
+* ----------------------------------------------------------------------------
+
+* VOUT ramps from 0 V to 4.2 V in 1.5 us after enable, as at start-up.
+vout_ramp vout_ramp 0  pwl(0 0  1u 0  2.5u 4.2)
+xramp     vout_ramp tap_ramp en_ramp vdd_ramp 0 divider
+
+* ----------------------------------------------------------------------------
+* Discharge, output and V1 pre-charged
+* ----------------------------------------------------------------------------
+
+* The 100 pF is the off-chip load. V1 carries the two 6 pF stage-1 flying
+* capacitors as kit MIM devices and 0.3 pF of estimated pump parasitics.
+cload    vout_dis 0  100p
+xcfly1   v1_dis 0 sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6 MF=1 m=1
+xcfly2   v1_dis 0 sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6 MF=1 m=1
+cpar_v1  v1_dis 0  0.3p
+xdis     vout_dis v1_dis en vdd 0 discharge
+
+.ic v(vout_dis)=4.41 v(v1_dis)=3.8
+
+* ----------------------------------------------------------------------------
+* Discharge, off-state leakage
+* ----------------------------------------------------------------------------
+
+vout_leak vout_leak 0  4.41
+vv1_leak  v1_leak   0  {2*vdd}
+xleak     vout_leak v1_leak en_ramp vdd_ramp 0 discharge
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(vout) v(tap) v(en) i(vout) i(vvdd) v(vout_ramp) v(tap_ramp) v(vout_dis) v(v1_dis) i(vout_leak) i(vv1_leak)
+* Gear integration avoids the trapezoidal ringing that swamps nA currents.
+option method=gear
+tran 1n 16u 0 5n
+
+* A failed meas keeps the value set here, so every figure built on one fails.
+let unset = -1
+let tap_ratio = unset
+let idiv_ua = unset
+let idiv_off_na = unset
+let tap_step_error_pct = unset
+let tap_startup_error_pct = unset
+let t_discharge_ns = unset
+let t_discharge_v1_ns = unset
+let idd_off_na = unset
+let ileak_na = unset
+let ileak_v1_na = unset
+let vout_dc = unset
+let tap_dc = unset
+let iout_dc = unset
+let vout_step = unset
+let tap_step = unset
+let iout_off = unset
+let idd_off = unset
+let iout_leak = unset
+let iv1_leak = unset
+let vout_up = unset
+let tap_up = unset
+let t_en_fall = unset
+let t_vout_low = unset
+let t_v1_low = unset
+
+* DC ratio and string current before the step
+meas tran vout_dc   find v(vout) at=0.95u
+meas tran tap_dc    find v(tap)  at=0.95u
+meas tran iout_dc   avg  i(vout) from=0.5u to=0.95u
+if tap_dc > 0.1
+  let tap_ratio = vout_dc / tap_dc
+end
+if iout_dc < 0
+  let idiv_ua = -iout_dc * 1e6
+end
+
+* Tap step 100 ns after a 50 mV output step
+meas tran vout_step find v(vout) at=1.101u
+meas tran tap_step  find v(tap)  at=1.101u
+let step_expected = (vout_step - vout_dc) * 3 / 14
+if step_expected > 1m
+  let tap_step_error_pct = ((tap_step - tap_dc) / step_expected - 1) * 100
+end
+
+* Off state with EN low and VOUT still at 4.2 V
+* The window starts 12 us after the EN fall, so the tap has decayed and only
+* leakage remains.
+meas tran iout_off avg i(vout) from=14u to=16u
+meas tran idd_off  avg i(vvdd) from=14u to=16u
+let idiv_off_na = -iout_off * 1e9
+let idd_off_na = -idd_off * 1e9
+
+* Discharge switches off, VOUT at 4.41 V and V1 at twice VDD
+meas tran iout_leak avg i(vout_leak) from=14u to=16u
+meas tran iv1_leak  avg i(vv1_leak)  from=14u to=16u
+let ileak_na = -iout_leak * 1e9
+let ileak_v1_na = -iv1_leak * 1e9
+
+* Start-up 0.5 us after the ramp reaches 4.2 V
+meas tran vout_up find v(vout_ramp) at=3u
+meas tran tap_up  find v(tap_ramp)  at=3u
+if vout_up > 4
+  let tap_startup_error_pct = (tap_up / (vout_up * 3 / 14) - 1) * 100
+end
+
+* Discharge from the EN fall
+meas tran t_en_fall  when v(en)=0.9 fall=1
+meas tran t_vout_low when v(vout_dis)=0.2 fall=1
+meas tran t_v1_low   when v(v1_dis)=0.2 fall=1
+if t_vout_low > t_en_fall
+  let t_discharge_ns = (t_vout_low - t_en_fall) * 1e9
+end
+if t_v1_low > t_en_fall
+  let t_discharge_v1_ns = (t_v1_low - t_en_fall) * 1e9
+end
+
+echo "tap_ratio = $&tap_ratio"
+echo "idiv_ua = $&idiv_ua"
+echo "idiv_off_na = $&idiv_off_na"
+echo "tap_step_error_pct = $&tap_step_error_pct"
+echo "tap_startup_error_pct = $&tap_startup_error_pct"
+echo "t_discharge_ns = $&t_discharge_ns"
+echo "t_discharge_v1_ns = $&t_discharge_v1_ns"
+echo "idd_off_na = $&idd_off_na"
+echo "ileak_na = $&ileak_na"
+echo "ileak_v1_na = $&ileak_v1_na"
+.endc
+
+.end

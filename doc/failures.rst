@@ -1,0 +1,76 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst  design failures met while building truboost
+.. ----------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each entry gives the failure as it was seen in simulation, its cause and the
+fix that was made.
+
+1. Divider tap short after an output step
+-----------------------------------------
+
+With the 3 : 11 compensation capacitors alone, the divider tap was 13% short
+of 3/14 of a 50 mV output step 100 ns after the step (divider block bench,
+tt). Each res_xhigh_po unit carries about 15 fF to the substrate, so the
+upper string pulls about 27 fF of charge per volt out of the tap. A 59 fF
+capacitor (C15) was added from VOUT to the tap, which brings the error to
+-0.7% at tt.
+
+2. Ringing in the nanoampere figures of the divider bench
+---------------------------------------------------------
+
+At ss_cold the trapezoidal integrator rang by about 800 nA on the VOUT
+source current and swamped the off-state figures, and the tap's capacitive
+tail lasted about 1 us after EN fell. The divider bench uses Gear
+integration and measures the off currents 12 us after EN falls.
+
+3. Clock-generator net shorted to the EN port
+---------------------------------------------
+
+An internal clkgen net named ``en`` was the same node as the port ``EN``,
+because SPICE names ignore case, so a gate output drove the enable input.
+The internal nets were renamed ``gate`` and ``ungate``.
+
+4. Logic leakage over the disabled budget
+-----------------------------------------
+
+pfet_01v8 at L = 0.15 um leaks about 0.2 uA per um of width at ff_hot, so
+clkgen drew 3.6 uA and the comparator 1.1 uA with EN low, against 0.5 uA in
+the budget. Every logic PMOS was lengthened to L = 0.25 um, which brings both
+to a few nA.
+
+5. Clock-gate latch stuck at mid-rail
+-------------------------------------
+
+The first clock-gate latch pitted PMOS set stacks against keepers. With the
+longer PMOS its output stuck at 0.45 V and reset took 3.5 ns. It was replaced
+by a NOR SR latch that is open only while CLK is low, with
+set = NOR(ungate, CLK) and reset = NOR(q_b, gate, CLK).
+
+6. Comparator hysteresis from the SR latch load
+-----------------------------------------------
+
+With the NAND SR latch wired straight to the StrongARM outputs, the load on
+the latch nodes depended on the stored state, so the threshold moved by about
+5 mV with the previous decision. Inverter pairs now isolate the SR latch, and
+the threshold sits near -0.3 mV at tt.
+
+7. Offset window missed by the tap lag
+--------------------------------------
+
+The divider tap lags a fast output ramp by about 1.4 mV, so a fine search
+window placed from VOUT missed the threshold. The offset bench places the
+window from the settled ratio of tap to VOUT.
+
+8. Overshoot on 1.8 V devices
+-----------------------------
+
+Fast edges pushed internal nodes past the rails, up to 2.44 V across a
+device at tt. The causes were long-L delay inverters driven by fast edges,
+PMOS stack nodes pushed above VDD and the input pair lifting the StrongARM
+x nodes at the start of evaluation. MIM loads on the delay stages, minimum
+inverters in the non-overlap feedback, switching inputs placed at the output
+end of each stack and gate capacitors on the x nodes bring the worst case to
+1.979 V at tt. At ff_hot it is still 2.18 V (strongarm x nodes).

@@ -1,0 +1,69 @@
+// ----------------------------------------------------------------------------
+// startup_counter.sv  start-up cycle counter with test-mode readout
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module startup_counter #(
+    parameter logic [7:0] START = 8'd2
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic hold,
+    input  logic tm_shift,
+    output logic tm_sdo
+);
+
+    logic       en_meta;
+    logic       en_sync;
+    logic       counting;
+    logic       stopped;
+    logic [7:0] code;
+
+    wire en_clear_n = rst_n & en;
+
+    // Enable synchroniser
+    // Cleared while EN is low: the gated clock stops with EN, so a second
+    // window would otherwise start from a stale synchroniser.
+    always_ff @(posedge clk or negedge en_clear_n) begin
+        if (!en_clear_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= 1'b1;
+            en_sync <= en_meta;
+        end
+    end
+
+    // Window state
+    always_ff @(posedge clk or negedge en_clear_n) begin
+        if (!en_clear_n) begin
+            counting <= 1'b0;
+            stopped  <= 1'b0;
+        end else if (en_sync && !counting && !stopped) begin
+            counting <= 1'b1;
+        end else if (counting && hold) begin
+            counting <= 1'b0;
+            stopped  <= 1'b1;
+        end
+    end
+
+    // Count, hold and rotate
+    // The code is kept across EN low; each shift rotates it, so eight shifts
+    // leave it as it was.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code <= 8'd0;
+        end else if (en_sync && !counting && !stopped) begin
+            code <= START;
+        end else if (counting && !hold) begin
+            if (code != 8'hff) code <= code + 8'd1;
+        end else if (!counting && tm_shift) begin
+            code <= {code[6:0], code[7]};
+        end
+    end
+
+    assign tm_sdo = code[7];
+
+endmodule

@@ -1,0 +1,50 @@
+# truboost
+
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester.
+
+## 1. Block diagram
+
+The signal flow is shown below.
+
+```
+ CLK ─┬─[clkgen: latched EN/TM gate ─ edge pulse CLKC ─ freeze latch (RUN) ─ non-overlap]─ PH1,PH2 ─[pump: 4 x clkdrv, 2 x doubler]─┬─ VOUT
+      │                    │ CLKC               ▲ RUN                                                      V1 ──┤
+      │                    ▼                    │                                                               │
+      │   [strongarm + SR latch]── HOLD, RUN ───┘                                                               │
+      │     ▲ TAP          ▲ VREF (1.3 pF on chip)                                                              │
+      │     └─[divider 11:3, high-side switch, 3:11 compensation]───────────────────────────────────────────────┤
+      │                                          [discharge: VOUT and V1]───────────────────────────────────────┘
+      └─ LCLK ─[startup_counter]─ TM_SDO      (EN, RST_N, TM_SHIFT, HOLD in)
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands do all the set-up on a machine that has the tools below, and build the netlists from the xschem schematics, the counter for d_cosim and its cell netlist on the way:
+
+    make sim      # the regulation testbench at the typical corner
+    make test     # the measurement scripts' own tests
+
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `CORNER=ss_cold make sim` runs another corner.
+
+## 4. Tools
+
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (iverilog and the ivlng library of ngspice), xschem, Yosys with read_slang, Tcl 8.6 with tcltest and tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits in `signoff/truboost.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
+
+## 5. Layout of the repository
+
+The sources are arranged as follows.
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge |
+| `spice/` | hand-written levels above the leaves: pump, truboost, the d_cosim wrapper of the counter |
+| `rtl/` | start-up counter in SystemVerilog |
+| `benches/` | ngspice testbenches |
+| `scripts/` | Tcl build steps and measurement scripts |
+| `tests/` | tcltest tests of the measurement scripts, with their synthetic waveforms in `tests/cases/` |
+| `signoff/` | sign-off configuration, the specification's limits and the pending list |
+| `doc/` | design review and design failures |
