@@ -10,8 +10,9 @@
 + sim_args=["$ROOT/build/rtl/startup_counter.vvp"]
 
 * Counter as cells
-* d_cosim draws nothing from VDD, so the synthesised counter is placed on
-* the same pins as transistors, to add its leakage to the figure.
+* d_cosim draws nothing from VDD, so the synthesised counter is added as
+* transistors for its leakage. Its clock and hold inputs are tied low, as
+* LCLK and HOLD are while EN is low.
 .include $ROOT/build/synth/startup_counter.spice
 
 * ----------------------------------------------------------------------------
@@ -36,7 +37,7 @@ vrst  rst_src  0  pwl(0 0 200n 0 200.5n {vdd})
 rrst  rst_src  rst_n  500
 
 xdut  vdd 0 clk vref en rst_n tm_shift tm_sdo vout  truboost
-xcells  xdut.lclk rst_n en xdut.hold tm_shift tm_sdo_cells vdd 0  startup_counter
+xcells  0 rst_n en 0 tm_shift tm_sdo_cells vdd 0  startup_counter
 
 ctester  tm_sdo  0  5p
 cload    vout    0  100p

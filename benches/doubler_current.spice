@@ -1,4 +1,4 @@
-* doubler_current  pump output current at held output levels
+* doubler_current
 * ----------------------------------------------------------------------------
 * doubler_current.spice  pump current, open-circuit output and stress
 * ----------------------------------------------------------------------------
@@ -25,6 +25,7 @@ rph2    ph2s ph2 500
 xpump   ph1 ph2 v1 vout vdd 0 pump
 
 cout    vout  0     100p
+* rhold is raised to 1e15 for the open-circuit run
 rhold   vout  vhold 1
 vhold   vhold 0     pwl(0 0 20n 0 220n 0)
 
@@ -35,6 +36,7 @@ xmdis1  v1   dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58
 xmdis2  vout dis 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
+* Zero-volt reference for the stress pairs that end on VSS
 vground ground 0 0
 
 .save v(vout) v(v1) v(vdd) i(vhold) i(vdd) v(ground)
@@ -72,10 +74,10 @@ end
 * ----------------------------------------------------------------------------
 
 alter rhold = 1e15
-tran 0.1n 3u 0 0.1n
-meas tran vend  avg v(vout) from=2.8u to=3u
-meas tran vprev avg v(vout) from=2.4u to=2.6u
-meas tran vone  avg v(v1)   from=2.8u to=3u
+tran 0.1n 3.5u 0 0.1n
+meas tran vend  avg v(vout) from=3.3u to=3.5u
+meas tran vprev avg v(vout) from=2.9u to=3.1u
+meas tran vone  avg v(v1)   from=3.3u to=3.5u
 let drift_mv = (vend - vprev)*1e3
 echo "voc_v = $&vend"
 echo "voc_drift_mv = $&drift_mv"

@@ -74,3 +74,36 @@ x nodes at the start of evaluation. MIM loads on the delay stages, minimum
 inverters in the non-overlap feedback, switching inputs placed at the output
 end of each stack and gate capacitors on the x nodes bring the worst case to
 1.979 V at tt. At ff_hot it is still 2.18 V (strongarm x nodes).
+
+9. Kit well-diode models stall the whole-rail run
+-------------------------------------------------
+
+With the kit's p-well to deep n-well and deep n-well to substrate diodes in
+each doubler, the whole-rail run took about 3.3 times as many Newton
+iterations as without them (0.9 us of the regulation testbench at tt: 78 s
+against 24 s of CPU). The kit's n+ to p-well diode was slower still. The
+junctions are reverse biased in normal operation, so the doubler models them
+by their capacitance at about 2.5 V of reverse bias, computed from the
+kit's diodes with the estimated areas.
+
+10. Driver leakage with the rail disabled
+-----------------------------------------
+
+The disabled testbench read 200 uA at ff_hot. Two causes were found. The
+synthesised counter had its clock and hold inputs on nodes named after inner
+nets of the top level, which ngspice took as new floating nodes, so its
+cells drew crowbar current. Those inputs are now tied low, as LCLK and HOLD
+are while EN is low. The other 37 uA came from the four bottom-plate
+drivers, whose pfet_01v8 pull-ups at L = 0.15 um leak about 0.2 uA per um of
+width at ff_hot (0.04 nA per um at L = 0.25 um). The pull-ups are now
+L = 0.25 um and 1.4 times as wide.
+
+11. Tester code read one bit early with EN high
+-----------------------------------------------
+
+The second code of the regulation testbench read 100 for a start-up of 50
+cycles. The tester launches TM_SHIFT 0.2 ns after a CLK rising edge, while
+LCLK reaches the counter through the clock gate about 0.5 ns after that
+edge, so the counter took the request at the launching edge, a hold
+violation. With EN low the latched clock gate already held that edge back.
+Two sky130_fd_sc_hd delay cells now hold TM_SHIFT back at the counter.

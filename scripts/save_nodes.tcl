@@ -33,11 +33,22 @@ if {[llength $cells] == 0} {
     puts stderr "save_nodes: no leaf netlists in build/netlist"
     exit 1
 }
-set lines [split $text \n]
+# The deck includes the list that is being written
+set lines {}
+foreach line [split $text \n] {
+    if {![regexp -nocase {^\.include\s+\S*build/stress/} $line]} { lappend lines $line }
+}
+# Kit standard cells are copied in, since the reader skips the PDK's files
+set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set fh [open $library]
+set kit [read $fh]
+close $fh
+
 set flat [file join $out $bench.flat.spice]
 set fh [open $flat w]
 puts $fh [lindex $lines 0]
 foreach cell $cells { puts $fh ".include $cell" }
+puts $fh $kit
 puts $fh [join [lrange $lines 1 end] \n]
 close $fh
 

@@ -25,7 +25,14 @@ xdis     VOUT V1 EN VDD VSS                             discharge
 * Start-up counter
 * ----------------------------------------------------------------------------
 
-xcount   LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDD VSS     startup_counter_cosim
+xcount   LCLK RST_N EN HOLD TM_SHIFT_D TM_SDO VDD VSS   startup_counter_cosim
+
+* Shift request hold delay
+* The tester launches TM_SHIFT just after a CLK rising edge, while LCLK
+* follows CLK through the clock gate, so the counter would take the request
+* at the launching edge. Two delay cells hold it back past that edge.
+xtmdly1  TM_SHIFT   VSS VSS VDD VDD TM_SHIFT_H  sky130_fd_sc_hd__dlygate4sd3_1
+xtmdly2  TM_SHIFT_H VSS VSS VDD VDD TM_SHIFT_D  sky130_fd_sc_hd__dlygate4sd3_1
 
 * Counter pin loads
 * The bridges load nothing, so the clock, hold and test inputs of the
@@ -33,7 +40,7 @@ xcount   LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDD VSS     startup_counter_cosim
 cin_lclk  LCLK     VSS  12f
 cin_hold  HOLD     VSS  4f
 cin_en    EN       VSS  4f
-cin_tm    TM_SHIFT VSS  4f
+cin_tm    TM_SHIFT_D VSS  4f
 
 * ----------------------------------------------------------------------------
 * Estimated wiring
