@@ -56,9 +56,11 @@ vtm   tm_src  0  pwl(0 0
 +     {t_tm4r} 0 {t_tm4r+t_edge} {vdd} {t_tm4f} {vdd} {t_tm4f+t_edge} 0)
 rtm   tm_src  tm_shift  500
 
-* The tap steps 20 mV either side of the reference, so RUN toggles.
+* The tap steps 20 mV either side of the reference, so RUN toggles. Its
+* 1.3 pF stands for the divider, which matches the reference capacitor.
 vtap  tap_src  0  pulse(0.88 0.92 150n 1n 1n 60n 250n)
 rtap  tap_src  tap  10k
+ctap  tap  0  1.3p
 vinn  inn_src  0  0.9
 rinn  inn_src  inn  10k
 
@@ -82,18 +84,10 @@ cck2   ck2   0  2p
 
 .control
 set num_threads=1
-tran 0.02n {t_stop} 0 0.1n
-rusage totaltime
+set wr_singlescale
+tran 0.02n 2500n 0 0.1n
+wrdata clkgen_stress.txt v(clk) v(en) v(tm_shift) v(run) v(lclk) v(clkc) v(ph1) v(ph2) i(vdd)
 write clkgen_stress.raw
-
-* function of the gated clock
-meas tran lclk_rises when v(lclk)={0.5*vdd} rise=last
-meas tran clkc_width trig v(clkc) val={0.5*vdd} rise=3 targ v(clkc) val={0.5*vdd} fall=3
-meas tran phase_gap trig v(ph1) val={0.5*vdd} fall=2 targ v(ph2) val={0.5*vdd} rise=2
-let clkc_width_ns = clkc_width * 1e9
-let phase_gap_ns = phase_gap * 1e9
-echo "clkc_width_ns = $&clkc_width_ns"
-echo "phase_gap_ns = $&phase_gap_ns"
 .endc
 
 .end

@@ -12,23 +12,26 @@
 .csparam vsup = {vdd}
 .include $ROOT/build/stress/regulation.save
 
-* XSPICE devices would otherwise cut trtol to 1 and double the run time
-.option xtrtol=7
+* XSPICE devices would otherwise cut trtol to 1 and double the run time.
+* Gear integration damps the step-to-step ringing that trapezoidal
+* integration showed on HOLD and TM_SHIFT.
+.option xtrtol=7 method=gear
 
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* CLK rises at 10 + 20k ns. Enables sit off the clock grid, and TM_SHIFT is
+* CLK rises at 10 + 20k ns. Enables and disables sit off the clock grid
+* (a disable on a CLK edge stopped the time step at tt), and TM_SHIFT is
 * launched 0.2 ns after a CLK rising edge, as the tester does.
 
 .param t_rst   = 100n
 .param t_en1   = 503n
 .param t_arm   = 6500n
-.param t_dis1  = 16500n
+.param t_dis1  = 16503n
 .param t_sh1   = 16810.2n
 .param t_en2   = 17513n
 .param t_sh2   = 20510.2n
-.param t_dis2  = 20800n
+.param t_dis2  = 20803n
 .param t_edge  = 0.5n
 .param i_load  = 50u
 

@@ -107,3 +107,59 @@ LCLK reaches the counter through the clock gate about 0.5 ns after that
 edge, so the counter took the request at the launching edge, a hold
 violation. With EN low the latched clock gate already held that edge back.
 Two sky130_fd_sc_hd delay cells now hold TM_SHIFT back at the counter.
+
+12. Serial switches conducting backwards in the non-overlap gap
+---------------------------------------------------------------
+
+The gate inverter pulls the off switch's gate to the opposite flying node,
+which sits at the stage input while both phases are low. Both serial PMOS
+then conducted backwards for about 1 ns every half cycle, and the pump gave
+100 uA at 4.2 V at tt instead of 276 uA. The bottom-plate driver now falls
+later than it rises, so the flying-node edges cross near mid-swing.
+
+13. Driver skew too large
+-------------------------
+
+With the stage-1 pull-up at L = 1.4 um the skew inside the pump was 2.0,
+3.1 and 1.5 ns at tt, ss_cold and ff_hot, so the phases overlapped and the
+cross-coupled NMOS conducted backwards (-35 uA at 4.2 V at ss_cold). A
+driver loaded by a grounded 6.2 pF had shown only half that skew.
+L = 0.55 um gives 0.8, 1.3 and 0.6 ns and the most current over the
+corners. A pull-up of the off gate from VOUT, gated by FA, was tried first
+and dropped, because its positive feedback latched the serial PMOS on and
+the pump sank 63 uA from VOUT.
+
+14. Wells forward biased while disabled
+---------------------------------------
+
+While disabled, WA followed FA down to about 1.3 V, below the stage-1
+p-well at 1.8 V, and the stage-2 inverter p-wells at FA1 and FB1 forward
+biased into the shared deep n-well (1.31 V against 1.04 V). MWA3 (VIN to
+WA, gated by VOUT) now holds WA at VIN while VOUT is low, and each
+inverter NMOS sits in its own p-well and deep n-well tied to its source.
+
+15. Model bin failure of nfet_g5v0d10v5
+---------------------------------------
+
+nfet_g5v0d10v5 between W = 15 and 20 um with three or more fingers fails
+the model's parameter check (Pclm negative). The cross-coupled pair uses
+W = 24 um in four fingers.
+
+16. Runs made without the kit's compatibility mode
+--------------------------------------------------
+
+Plain ngspice runs outside the sign-off command ignored the kit's scale
+option, because the run folder had no .spiceinit with
+``set ngbehavior=hsa``, so every device was a million times too large and
+the first pump runs stalled at a few picoseconds. Every plain run folder
+now holds that file.
+
+17. Time step stopped at a disable on a CLK edge
+------------------------------------------------
+
+The regulation testbench at tt stopped at 20.8 us with "timestep too small",
+where the second disable fell exactly on a CLK falling edge. Gear
+integration did not help, and ff_hot ran through the same point. Both
+disables now sit 3 ns off the clock grid, as the enables already did, and
+Gear integration was kept because it removed the step-to-step ringing that
+the first run showed on HOLD and TM_SHIFT.

@@ -34,9 +34,9 @@ set band_low  3.99
 set target    4.2
 set i_load    50e-6
 set t_arm     6.5e-6
-set t_dis1    16.5e-6
+set t_dis1    16.503e-6
 set t_en2     17.513e-6
-set t_dis2    20.8e-6
+set t_dis2    20.803e-6
 set settle    0.5e-6
 
 if {[catch {
@@ -162,18 +162,4 @@ if {[catch {
     file delete [file join $dir regulation.raw]
 } message]} {
     fail $message
-}
-
-# ----------------------------------------------------------------------------
-# Run time
-# ----------------------------------------------------------------------------
-
-set log [file join $dir run.log]
-if {[file exists $log]} {
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
-    if {[regexp {Total analysis time[^=]*=\s*([0-9.eE+-]+)} $text -> seconds]} {
-        figure cpu_s $seconds
-    }
 }

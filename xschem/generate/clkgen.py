@@ -10,6 +10,7 @@ from sheet import Sheet, Logic
 
 P = dict(
     dly1_l=0.5, dly1_c=3.16, dly_l=1.3, dly_c=2.24,
+    stack_c=2.0,
 )
 for a in sys.argv[2:]:
     k, v = a.split("=")
@@ -33,18 +34,23 @@ for i, (kind, net) in enumerate([("ipin", "CLK"), ("ipin", "EN"), ("ipin", "TM_S
 
 # row 1: enable, clock-gate latch, first gate
 g.group("enable", 0, -700)
-g.nor(["EN", "TM_SHIFT"], "ungate")
-g.inv("ungate", "gate")
+g.inv("EN", "en_b", note="pins reach inverters only, so no stack node couples past a rail")
+g.inv("TM_SHIFT", "tm_b")
+g.nand(["tm_b", "en_b"], "gate")
+g.inv("gate", "ungate")
 
-g.group("clock-gate latch, open while CLK is low", 400, -700)
+g.group("clock-gate latch, open while CLK is low", 600, -700)
 g.nor(["ungate", "CLK"], "set", wps=[0.42, 1.68],
       note="small top device, so stack nodes couple little above VDD")
+s.cap("C4", "VDD", "set_p1", mim=(P["stack_c"], P["stack_c"]), x=s.x, y=s.y,
+      note="holds the stack node when TM_SHIFT falls with CLK high")
+s.x += 80
 g.nor(["q_b", "gate", "CLK"], "reset", wps=[0.42, 1.68, 1.68],
       note="q_b input keeps reset quiet while disabled")
 g.nor(["q_b", "reset"], "q", wps=[0.42, 1.68])
 g.nor(["q", "set"], "q_b", wps=[0.42, 1.68])
 
-g.group("first gate", 1300, -700)
+g.group("first gate", 1600, -700)
 g.nand(["CLK", "q"], "gclk_b", note="CLK gated here, ahead of every toggling node")
 g.inv("gclk_b", "gclk", wn=0.84, wp=1.68)
 g.inv("gclk_b", "LCLK", wn=0.84, wp=1.68, note="counter clock and its route, about 30 fF")
@@ -85,20 +91,26 @@ g.fet("p", "frz", "RUN", "f", 0.42, dy=-80)
 g.step()
 
 g.group("non-overlap, both low while EN is low", 900, 100)
-g.nand(["f", "EN", "ph2_low"], "ph1_set_b", tag="n")
+g.nand(["ph2_low", "f"], "ph1_set_b", tag="n",
+       note="the input that turns off last sits at the output end")
+s.cap("C5", "ph1_set_b_n1", "VSS", mim=(P["stack_c"], P["stack_c"]), x=s.x, y=s.y,
+      note="holds the stack node while f toggles with EN low")
+s.x += 80
 g.inv("ph1_set_b", "ph1_a")
 g.inv("ph1_a", "ph1_a_b", wn=0.42, wp=0.84)
 g.inv("ph1_a_b", "PH1", wn=1.0, wp=2.0, note="clkdrv input, about 20 fF")
 g.inv("PH1", "ph1_sense_b", note="three stages set the gap")
 g.inv("ph1_sense_b", "ph1_sense")
-g.inv("ph1_sense", "ph1_low")
-g.nand(["f_b", "EN", "ph1_low"], "ph2_set_b", tag="n")
+g.nor(["ph1_sense", "en_b"], "ph1_low", note="EN at the output end")
+g.nand(["ph1_low", "f_b"], "ph2_set_b", tag="n")
+s.cap("C6", "ph2_set_b_n1", "VSS", mim=(P["stack_c"], P["stack_c"]), x=s.x, y=s.y)
+s.x += 80
 g.inv("ph2_set_b", "ph2_a")
 g.inv("ph2_a", "ph2_a_b", wn=0.42, wp=0.84)
 g.inv("ph2_a_b", "PH2", wn=1.0, wp=2.0)
 g.inv("PH2", "ph2_sense_b")
 g.inv("ph2_sense_b", "ph2_sense")
-g.inv("ph2_sense", "ph2_low")
+g.nor(["ph2_sense", "en_b"], "ph2_low")
 s.cap("cw_ph1", "PH1", "VSS", value="10f", note="route to clkdrv", x=s.x, y=s.y)
 s.x += 80
 s.cap("cw_ph2", "PH2", "VSS", value="10f", x=s.x, y=s.y)

@@ -35,8 +35,12 @@ for i, (kind, net) in enumerate([("ipin", "INP"), ("ipin", "INN"), ("ipin", "CLK
                                  ("iopin", "VDD"), ("iopin", "VSS")]):
     s.pin(kind, net, -200, -800 + 40 * i)
 
+g.group("enable buffer", 2400, -700)
+g.inv("EN", "en_b", note="keeps the pin's fast edge off the stacks")
+g.inv("en_b", "en_i")
+
 g.group("clock enable", 0, -700)
-g.nand(["CLK", "EN"], "clk_b")
+g.nand(["en_i", "CLK"], "clk_b")
 g.inv("clk_b", "clk_i", wn=P["ck_wn"], wp=P["ck_wp"], note="weak pull-up softens the evaluation edge")
 
 g.group("latch", 500, -700)
@@ -70,7 +74,11 @@ g.inv("dec_p_b", "dec_p", wn=0.84, wp=1.68)
 g.group("SR latch, RUN forced high while EN is low", 1750, -700)
 g.nand(["dec_m", "RUN"], "HOLD", wn=P["sr_wn"], wp=P["sr_wp"],
        note="drives the counter and clkgen")
-g.nand(["dec_p", "HOLD", "EN"], "RUN", wn=P["sr_wn"], wp=P["sr_wp"])
+g.nand(["dec_p", "HOLD", "en_i"], "RUN", wn=P["sr_wn"], wp=P["sr_wp"])
+for index, node in enumerate(["HOLD_n1", "RUN_n1", "RUN_n2", "clk_b_n1"]):
+    s.cap(f"C{2 + index}", node, "VSS", mim=(2, 2),
+          note="holds the stack node inside the rails" if index == 0 else None, x=s.x, y=s.y + 300)
+    s.x += 80
 
 g.group("reference hold capacitor", 1750, -200)
 s.cap("C1", "INN", "VSS", mim=(P["mim"], P["mim"]),

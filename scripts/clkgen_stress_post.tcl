@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# clkgen_stress_post.tcl  figures of the clock generator stress testbench
+# ----------------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here measure.tcl]
+source [file join $here stress.tcl]
+
+proc figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+proc fail {message} {
+    puts stderr "clkgen_stress_post: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set dir $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+set half [expr {0.5 * $vdd}]
+
+# ----------------------------------------------------------------------------
+# Function
+# ----------------------------------------------------------------------------
+
+if {[catch {
+    set wave [measure::read_table [file join $dir clkgen_stress.txt] \
+        {clk en tm_shift run lclk clkc ph1 ph2 idd}]
+    foreach name {time clk en tm_shift run lclk clkc ph1 ph2} {
+        set $name [dict get $wave $name]
+    }
+
+    # LCLK edges, each of which must follow a CLK rising edge
+    set clock_rises [measure::crossings $time $clk $half rise]
+    set early 0
+    set lclk_rises [measure::crossings $time $lclk $half rise]
+    foreach at $lclk_rises {
+        set lag inf
+        foreach edge $clock_rises {
+            if {$edge <= $at} { set lag [expr {$at - $edge}] }
+        }
+        if {$lag > 3e-9} { incr early }
+    }
+    figure lclk_rises [llength $lclk_rises] %d
+    figure lclk_off_grid $early %d
+
+    # CLKC pulse widths
+    set widths {}
+    foreach rise [measure::crossings $time $clkc $half rise] {
+        set falls [measure::crossings $time $clkc $half fall $rise]
+        if {[llength $falls] > 0} {
+            lappend widths [expr {([lindex $falls 0] - $rise) * 1e9}]
+        }
+    }
+    figure clkc_width_min_ns [tcl::mathfunc::min {*}$widths]
+    figure clkc_width_max_ns [tcl::mathfunc::max {*}$widths]
+
+    # Gap between the phases
+    set gaps {}
+    foreach {early_phase late_phase} [list $ph1 $ph2 $ph2 $ph1] {
+        set falls [measure::crossings $time $early_phase $half fall]
+        foreach rise [measure::crossings $time $late_phase $half rise] {
+            set last ""
+            foreach fall $falls {
+                if {$fall <= $rise} { set last $fall }
+            }
+            if {$last ne ""} { lappend gaps [expr {($rise - $last) * 1e9}] }
+        }
+    }
+    figure phase_gap_min_ns [tcl::mathfunc::min {*}$gaps]
+
+    # Phases while disabled, from 20 ns after each EN fall
+    set disabled_high 0.0
+    set en_falls [measure::crossings $time $en $half fall]
+    foreach t $time e $en p $ph1 q $ph2 {
+        if {$e > $half} continue
+        set since inf
+        foreach fall $en_falls {
+            if {$fall <= $t} { set since [expr {$t - $fall}] }
+        }
+        if {$since > 20e-9} {
+            set disabled_high [expr {max($disabled_high, $p, $q)}]
+        }
+    }
+    figure phase_disabled_v $disabled_high
+
+    # Phase edges while RUN is low, from 20 ns after each RUN fall
+    set frozen 0
+    set run_falls [measure::crossings $time $run $half fall]
+    set run_rises [measure::crossings $time $run $half rise]
+    foreach fall $run_falls {
+        set end [lindex $time end]
+        foreach rise $run_rises {
+            if {$rise > $fall} { set end $rise; break }
+        }
+        foreach phase [list $ph1 $ph2] {
+            foreach direction {rise fall} {
+                incr frozen [llength [measure::crossings $time $phase $half $direction \
+                    [expr {$fall + 20e-9}] $end]]
+            }
+        }
+    }
+    figure run_low_periods [llength $run_falls] %d
+    figure frozen_phase_edges $frozen %d
+} message]} {
+    fail $message
+}
+
+# ----------------------------------------------------------------------------
+# Device stress of clkgen and strongarm
+# ----------------------------------------------------------------------------
+
+if {[catch {
+    set devices {}
+    foreach device [stress::devices [file join $dir run.sp]] {
+        if {[string match xgen.* [lindex $device 0]] || [string match xcmp.* [lindex $device 0]]} {
+            lappend devices $device
+        }
+    }
+    set order [stress::script $devices [file join $dir clkgen_stress.raw] [file join $dir stress.sp]]
+    set measured [stress::run $order [file join $dir stress.sp]]
+    lassign [stress::worst $devices $measured lv] value device pair at
+    figure stress_lv_v $value
+    puts "stress_lv_worst: $device $pair at [format %.4g [expr {$at * 1e9}]] ns"
+    puts "stress_devices: [llength $devices]"
+
+    # each cell on its own
+    foreach {cell prefix} {clkgen xgen strongarm xcmp} {
+        set own {}
+        foreach device $devices {
+            if {[string match $prefix.* [lindex $device 0]]} { lappend own $device }
+        }
+        lassign [stress::worst $own $measured lv] value device pair at
+        figure stress_lv_${cell}_v $value
+        puts "stress_lv_${cell}_worst: $device $pair at [format %.4g [expr {$at * 1e9}]] ns"
+    }
+    file delete [file join $dir clkgen_stress.raw]
+} message]} {
+    fail $message
+}
