@@ -3,17 +3,17 @@
 * disabled.spice  supply current with EN low and CLK running
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/startup_counter_cosim.spice
 .include $ROOT/spice/pump.spice
 .include $ROOT/spice/truboost.spice
-.model counter_vvp d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/startup_counter.vvp"]
 
 * Counter as cells
-* d_cosim draws nothing from VDD, so the synthesised counter is added as
-* transistors for its leakage. Its clock and hold inputs are tied low, as
-* LCLK and HOLD are while EN is low.
+* d_cosim draws nothing from VDD, so in this bench the counter is its
+* synthesised sky130_fd_sc_hd cells on the real pins, in place of the
+* d_cosim wrapper of the same name, and its leakage is drawn from VDD.
 .include $ROOT/build/synth/startup_counter.spice
+.subckt startup_counter_cosim LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDD VSS
+xcells  LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDD VSS  startup_counter
+.ends startup_counter_cosim
 
 * ----------------------------------------------------------------------------
 * Supply and inputs
@@ -37,7 +37,6 @@ vrst  rst_src  0  pwl(0 0 200n 0 200.5n {vdd})
 rrst  rst_src  rst_n  500
 
 xdut  vdd 0 clk vref en rst_n tm_shift tm_sdo vout  truboost
-xcells  0 rst_n en 0 tm_shift tm_sdo_cells vdd 0  startup_counter
 
 ctester  tm_sdo  0  5p
 cload    vout    0  100p
@@ -54,6 +53,15 @@ let idd_off_ua = -idd_avg * 1e6
 echo "idd_off_ua = $&idd_off_ua"
 meas tran vout_off max v(vout) from=2u to=3u
 meas tran v1_off max v(xdut.v1) from=2u to=3u
+* Same run with CLK held low: CLK is stopped in the first gate, so the two
+* currents must differ by less than 0.1 uA (design review, fault 5).
+alter @vclk[pulse] = [ 0 0 10n 0.5n 0.5n 9.5n 20n ]
+tran 0.1n 3u
+meas tran idd_low avg i(vdd) from=2u to=3u
+let idd_off_clk_low_ua = -idd_low * 1e6
+let idd_clock_delta_ua = tran1.idd_off_ua - idd_off_clk_low_ua
+echo "idd_off_clk_low_ua = $&idd_off_clk_low_ua"
+echo "idd_clock_delta_ua = $&idd_clock_delta_ua"
 .endc
 
 .end

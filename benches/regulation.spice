@@ -39,7 +39,13 @@
 * Supply and inputs
 * ----------------------------------------------------------------------------
 
-vdd   vdd  0  {vdd}
+* VDD ramps up from rest in 100 ns, as at power-up, and the run starts
+* from every node at 0 V (uic) instead of an operating point: with VDD
+* applied at once the operating point settled on a false solution with the
+* divider string at hundreds of volts, and with VDD at 0 the nodes behind
+* off switches float, so two of ten mismatch samples overflowed in the
+* kit's resistor model.
+vdd   vdd  0  pwl(0 0 100n {vdd})
 
 vclk  clk_src  0  pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
 rclk  clk_src  clk  500
@@ -73,6 +79,18 @@ xdut  vdd 0 clk vref en rst_n tm_shift tm_sdo vout  truboost
 ctester  tm_sdo  0  5p
 cload    vout    0  100p
 
+* Running counter
+* d_cosim draws nothing from VDD, so the counter's running current is drawn
+* here as its switched capacitance at 50 MHz while EN is high. The
+* counter_current bench gave 5.70 uA at tt, 4.85 uA at ss_cold and 6.93 uA
+* at ff_hot for the stopped counter with LCLK running, 63, 60 and 70 fF at
+* each VDD; the largest is taken at every corner. The ramp over the middle
+* 40% of the EN swing keeps the source smooth.
+
+.param c_counter = 70f
+bcounter  vdd  0  i = {c_counter * vdd * 50e6}
++         * min(1, max(0, (v(en) - 0.3 * {vdd}) / (0.4 * {vdd})))
+
 * ----------------------------------------------------------------------------
 * Load and its step
 * ----------------------------------------------------------------------------
@@ -99,8 +117,13 @@ bload  vout  0  i = {i_load} * v(load_on) * min(1, max(v(vout), 0) / 0.2)
 .control
 set num_threads=1
 set wr_singlescale
-tran 0.1n 21.3u
-rusage totaltime
+* The largest step is 1 ns, a tenth of a CLK half period; the step control
+* still resolves every edge. Against the default of 0.1 ns at tt, the means
+* moved by 1 mV, the ripple by 1.3 mV, the supply current by 1.5 uA and one
+* code by one cycle, and the sign-off command's run with post-processing
+* fell from 10.9 to 8.7 CPU minutes (runs of 2026-12-24).
+tran 0.1n 21.3u 0 1n uic
+rusage time
 wrdata regulation.txt v(vout) v(xdut.hold) i(vdd) v(en) v(clk) v(tm_shift) v(tm_sdo) v(xdut.v1) v(load_on)
 write regulation.raw
 .endc

@@ -163,3 +163,24 @@ integration did not help, and ff_hot ran through the same point. Both
 disables now sit 3 ns off the clock grid, as the enables already did, and
 Gear integration was kept because it removed the step-to-step ringing that
 the first run showed on HOLD and TM_SHIFT.
+
+18. False operating point of the whole rail
+-------------------------------------------
+
+After the stack-node fixes of the clock generator and the comparator, the
+regulation testbench at tt stopped advancing at 0.90 us. The saved
+waveforms showed VOUT at 7.0 V at time zero with EN low, the divider string
+between -1700 V and +2300 V and the tap at -1012 V: with VDD applied at
+once, the operating-point solver had settled on a false solution of the
+res_xhigh_po string, whose voltage coefficient turns a unit's resistance
+negative at such voltages. The pump then drove VOUT to 23 V and the time
+step collapsed. The regulation testbench now ramps VDD up from rest in
+100 ns, as at power-up, so every node starts at 0 V; the rail then starts
+normally (tt, gear and trapezoidal integration both run through).
+
+With the ramp alone, two of ten fixed-seed mismatch samples at tt still
+failed before the first time step ("out of range for ^" in the kit's
+resistor model): with VDD at 0, VOUT, V1 and the divider string sit behind
+off switches and float in the operating-point solution. The run now starts
+from every node at 0 V without an operating point (uic), which is the state
+of the rail at power-up, and both samples start normally.

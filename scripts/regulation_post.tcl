@@ -163,3 +163,21 @@ if {[catch {
 } message]} {
     fail $message
 }
+
+# ----------------------------------------------------------------------------
+# CPU time of the simulation
+# ----------------------------------------------------------------------------
+# The deck ends its run with "rusage time", which prints ngspice's own
+# analysis time; a log without that line fails.
+
+if {[catch {
+    set fh [open [file join $dir run.log]]
+    set log [read $fh]
+    close $fh
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "run.log holds no analysis time"
+    }
+    figure cpu_min [expr {$seconds / 60.0}]
+} message]} {
+    fail $message
+}
