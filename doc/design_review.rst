@@ -19,7 +19,11 @@ plan and none eased a requirement.
 ---------
 
 The table below gives each fault with its severity, the fix, the test or run
-that covers it and the result so far. A result names the run that made it.
+that covers it and the result so far. A result names the run that made it. Figures of
+the regulation, disabled and offset benches at the three corners are those
+of the CI sign-off run of 2026-12-24 (schematic netlists, verdict SIGNOFF
+OPEN); the counter_current and doubler_current figures, the run with CLK
+held low and the idle CPU time come from single-bench runs of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +41,10 @@ that covers it and the result so far. A result names the run that made it.
      - Every pump device is g5v0d10v5, in an isolated p-well in deep n-well.
      - stress_lv_v and stress_hv_v of the regulation bench, with the worst
        device, pair and time. At tt, ss_cold and ff_hot
-       stress_hv_v was 4.43, 4.41 and 4.50 V against 5.5 V, worst in the
+       stress_hv_v was 4.43, 4.41 and 4.49 V against 5.5 V, worst in the
        divider's high-side switch XM3 (drain to source) at the first
        disable; no pump device is a 1.8 V device (regulation bench,
-       schematic, runs of 2026-12-24).
+       schematic, CI sign-off run of 2026-12-24).
    * - 2
      - A serial PMOS gated by the opposite flying node stops at
        V_in + |Vtp|, which caps a stage near 190 uA and slows start-up at
@@ -64,7 +68,7 @@ that covers it and the result so far. A result names the run that made it.
        The VREF +1 mV run is listed as pending. The slope at the first
        crossing was 28.9, 10.3 and 37.7 mV a cycle at tt, ss_cold and
        ff_hot. The code errors were met at tt (+0.82 and -0.49 cycles) and
-       ff_hot (+0.26 and -0.003) and missed at ss_cold (+5.37 and +2.86),
+       ff_hot (+0.26 and -0.97) and missed at ss_cold (+5.37 and +2.86),
        where the first HOLD comes 3 to 5 cycles after the crossing; that
        row is pending (regulation bench, schematic, runs of 2026-12-24).
    * - 4
@@ -74,7 +78,7 @@ that covers it and the result so far. A result names the run that made it.
      - offset bench with the real networks on both inputs, printing the
        mean offset beside sigma, and vout_mean at 0 uA. The mean offset was -0.32 mV at
        tt with a delay of 1.40 ns, and 30 samples gave a sigma of 2.73 mV
-       against 5 mV (offset bench, schematic). vout_mean at 0 uA was
+       against 5 mV; the CI sign-off run of 2026-12-24 gave 2.91 mV (offset bench, schematic). vout_mean at 0 uA was
        4.218 V at tt (regulation bench, runs of 2026-12-24).
    * - 5
      - With CLK running and EN low the clock-gate latch toggles, so the
@@ -107,7 +111,7 @@ that covers it and the result so far. A result names the run that made it.
      - The second enable of the regulation bench with its own
        code_error_cycles. The logic bench with two windows is listed as
        pending. The second window gave its own code at each corner: 48
-       then 47 at tt, 77 then 74 at ss_cold and 39 then 39 at ff_hot, each
+       then 47 at tt, 77 then 74 at ss_cold and 39 then 38 at ff_hot, each
        judged against its own crossing (regulation bench, schematic, runs
        of 2026-12-24).
    * - 8
@@ -117,7 +121,7 @@ that covers it and the result so far. A result names the run that made it.
      - The discharge block pulls V1 down together with VOUT.
      - The regulation bench re-enables 1 us after a disable, judged by
        stress_hv_v. stress_hv_v over the whole run,
-       re-enable included, was 4.43 V at tt and 4.50 V at ff_hot against
+       re-enable included, was 4.43 V at tt and 4.49 V at ff_hot against
        5.5 V (regulation bench, schematic, runs of 2026-12-24).
    * - 9
      - A 13 us run measures a cut sawtooth at 0 uA, with the mean up to
@@ -158,7 +162,7 @@ that covers it and the result so far. A result names the run that made it.
      - The comparator decides at every CLK edge and a freeze latch stops
        the pump at the next edge.
      - ripple_mv at every corner at 0 and 50 uA. At 50 and 0 uA the ripple was 74
-       and 50 mV at tt, 55 and 22 mV at ss_cold and 79 and 71 mV at
+       and 51 mV at tt, 52 and 21 mV at ss_cold and 82 and 72 mV at
        ff_hot, against 200 mV (regulation bench, schematic, runs of
        2026-12-24).
    * - 13
@@ -166,7 +170,7 @@ that covers it and the result so far. A result names the run that made it.
        device misses stress_lv.
      - medium
      - The pump is wholly g5v0d10v5. The figure stays the plain maximum.
-     - stress_lv_v at ff_hot. stress_lv_v was 2.324 V at
+     - stress_lv_v at ff_hot. stress_lv_v was 2.344 V at
        ff_hot, missed; the row is pending, see R1.
    * - 14
      - The res_xhigh_po body term and kickback are systematic and were
@@ -174,8 +178,8 @@ that covers it and the result so far. A result names the run that made it.
      - low
      - Both are in the systematic line of the mean and code budgets.
      - vout_mean and code_error_cycles at every corner. At 50 and 0 uA vout_mean was
-       4.214 and 4.218 V at tt, 4.205 and 4.205 V at ss_cold and 4.221 and
-       4.223 V at ff_hot; the code errors are given under fault 3
+       4.214 and 4.218 V at tt, 4.205 and 4.205 V at ss_cold and 4.222 and
+       4.224 V at ff_hot; the code errors are given under fault 3
        (regulation bench, schematic, runs of 2026-12-24).
    * - R1
      - The 1.8 V logic runs from VDD, so edge overshoot at ff_hot puts an
@@ -186,7 +190,7 @@ that covers it and the result so far. A result names the run that made it.
        stack, and seven stack nodes carry MIM capacitors. Meeting ff_hot
        needs devices rated above 1.98 V on the ringing nodes or a logic
        supply held below VDD.
-     - stress_lv_v at ff_hot. Missed: 2.324 V at ff_hot and
+     - stress_lv_v at ff_hot. Missed: 2.344 V at ff_hot and
        2.14 V at tt, worst in the internal node of the kit's delay cell
        on TM_SHIFT; the clkgen_stress bench gave 1.976 V (clkgen) and
        1.986 V (strongarm) at tt. The row is pending with these attempts
@@ -200,7 +204,7 @@ that covers it and the result so far. A result names the run that made it.
      - The regulation bench reads its first code with EN low and TM_SHIFT
        launched 0.2 ns after a CLK rising edge. That read gave 48 at tt,
        77 at ss_cold and 39 at ff_hot, close to the reads with EN high in
-       the second window (47, 74 and 39) and not the doubled value that a
+       the second window (47, 74 and 38) and not the doubled value that a
        lost first bit gives (regulation bench, schematic, runs of
        2026-12-24).
    * - R3

@@ -19,24 +19,24 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below are from runs of 2026-12-24 on the schematic netlists, made with `signoff sim signoff/truboost.toml BENCH --corner CORNER`; the bench and corner of each figure are named in its row and column. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The figures below are from the CI sign-off run of 2026-12-24 (`.ci/run` on a clean clone, `signoff run signoff/truboost.toml`, schematic netlists, verdict SIGNOFF OPEN); the bench and corner of each figure are named in its row and column. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, vout_band | 3.99 to 4.41 V | 4.214, 4.218 V | 4.205, 4.205 V | 4.221, 4.223 V | regulation |
+| function_tt, vout_band | 3.99 to 4.41 V | 4.214, 4.218 V | 4.205, 4.205 V | 4.222, 4.224 V | regulation |
 | vout_band_mismatch | 3.99 to 4.41 V, 10 samples | 4.191 to 4.227 V over 10 samples, both windows | | | regulation, 10 samples |
-| ripple | at most 200 mV | 74, 51 mV | 55, 22 mV | 79, 71 mV | regulation |
-| startup | at most 3 us | 0.854, 0.860 us | 1.174, 1.183 us | 0.711, 0.719 us | regulation |
+| ripple | at most 200 mV | 74, 51 mV | 52, 21 mV | 82, 72 mV | regulation |
+| startup | at most 3 us | 0.854, 0.860 us | 1.183, 1.174 us | 0.711, 0.717 us | regulation |
 | supply_current | at most 400 uA at tt | 250.9 uA | | | regulation |
 | disabled_current | at most 5 uA at ff_hot | | | 2.79 uA | disabled |
-| tester_code | -2 to 2 cycles | +0.82, -0.49 | +5.37, +2.86 (pending) | +0.26, -0.003 | regulation |
+| tester_code | -2 to 2 cycles | +0.82, -0.49 | +5.37, +2.86 (pending) | +0.26, -0.97 | regulation |
 | efficiency (stretch) | at least 50% at tt | 46.65% (missed) | | | regulation |
-| stress_lv | at most 1.98 V | 2.14 V (pending) | 1.842 V | 2.324 V (pending) | regulation |
-| stress_hv | at most 5.5 V | 4.432 V | 4.414 V | 4.502 V | regulation |
-| comparator_offset | sigma at most 5 mV, 30 samples | 2.73 mV | | | offset, 30 samples |
+| stress_lv | at most 1.98 V | 2.14 V (pending) | 1.841 V | 2.344 V (pending) | regulation |
+| stress_hv | at most 5.5 V | 4.432 V | 4.413 V | 4.486 V | regulation |
+| comparator_offset | sigma at most 5 mV, 30 samples | 2.91 mV | | | offset, 30 samples |
 | model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
-The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. At tt it took 7.84 minutes on one thread with the machine otherwise idle, against a budget of 8 minutes (run of 2026-12-24); with all eight cores busy, as in the mismatch run of the same day, the same figure read 8.6 to 11 minutes.
+The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. At tt it took 7.84 minutes on one thread with the machine otherwise idle, against a budget of 8 minutes (run of 2026-12-24); with all eight cores busy, as in the CI run above, the same figure read 9.6 minutes at tt and 8.6 to 11 minutes over the mismatch samples of that day.
 
 ## 3. Use
 
