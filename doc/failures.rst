@@ -184,3 +184,14 @@ resistor model): with VDD at 0, VOUT, V1 and the divider string sit behind
 off switches and float in the operating-point solution. The run now starts
 from every node at 0 V without an operating point (uic), which is the state
 of the rail at power-up, and both samples start normally.
+
+19. Comparator port list without RUN
+------------------------------------
+
+The plan's port list for the comparator gives HOLD alone, while the freeze
+latch in the clock generator is enabled by RUN, the inverse of HOLD. An
+inverter in the clock generator would have delayed RUN behind HOLD and let
+the two overlap for a moment at each decision. RUN is therefore taken from
+the other output of the comparator's SR latch and is a port of the
+comparator (INP INN CLK EN HOLD RUN VDD VSS); the SR latch forces it high
+while EN is low, as the plan requires.
