@@ -134,7 +134,10 @@ held low and the idle CPU time come from single-bench runs of the same day.
        hold periods. The tests pass, including that case. The tt run
        measured 44 whole hold periods at 50 uA and 3 at 0 uA, and logged
        7.84 CPU minutes of analysis with the machine otherwise idle
-       (regulation bench, schematic, run of 2026-12-24).
+       (regulation bench, schematic, run of 2026-12-24); later runs of the
+       same deck on the same day logged 12.1 to 18.7 minutes for the same
+       152,858 time points, so the 8-minute budget stays on the pending
+       list as regulation_cpu.
    * - 10
      - 250 uA at 1.8 V gives only 46.7% efficiency.
      - medium
