@@ -36,7 +36,7 @@ The figures below are from the CI sign-off run of 2026-12-24 (`.ci/run` on a cle
 | comparator_offset | sigma at most 5 mV, 30 samples | 2.91 mV | | | offset, 30 samples |
 | model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
-The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. At tt it took 7.84 minutes on one thread with the machine otherwise idle, against a budget of 8 minutes (run of 2026-12-24). The same deck, with the same 152,858 time points, has since logged 15.3 minutes alone on the idle machine, 12.1 minutes beside the ten mismatch samples, and 18.7 minutes in the CI sign-off run of commit 5ea5a40 (9.6 minutes in the earlier CI run of d57f463), all on 2026-12-24. The work is the same in every run, so the spread is the machine's speed, but the budget is met in one run only, and `regulation_cpu` stays on the pending list.
+The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. At tt it took 7.84 minutes on one thread with the machine otherwise idle, against a budget of 8 minutes (run of 2026-12-24). The same deck, with the same 152,858 time points, has since logged 15.3 minutes in a plain ngspice run of the sign-off deck alone on the idle machine (`.spiceinit` with ngbehavior=hsa and one thread), 12.1 minutes beside the ten mismatch samples, and 18.7 minutes in the CI sign-off run of commit 5ea5a40 (9.6 minutes in the earlier CI run of d57f463), all on 2026-12-24. Equal time-point counts point to the machine's speed rather than the solver's work as the cause of the spread (step counts and iterations were not compared), but the budget is met in one run only, and `regulation_cpu` stays on the pending list.
 
 ## 3. Use
 
