@@ -1,7 +1,9 @@
 * truboost clock generator stress testbench
 * ----------------------------------------------------------------------------
-* clkgen_stress.spice  clkgen with its real loads, EN and TM_SHIFT edges
+* clkgen_stress.spice  clkgen driving the pump, EN and TM_SHIFT edges
 * ----------------------------------------------------------------------------
+
+.include $ROOT/spice/pump.spice
 
 * ----------------------------------------------------------------------------
 * Sequence
@@ -31,6 +33,7 @@
 .param t_en5f  = 2323n
 .param t_tm4f  = 2413n
 .param t_stop  = 2500n
+.param i_load  = 50u
 
 * ----------------------------------------------------------------------------
 * Supply and inputs
@@ -70,13 +73,23 @@ rinn  inn_src  inn  10k
 
 xgen   clk en tm_shift run ph1 ph2 clkc lclk vdd 0  clkgen
 xcmp   tap inn clkc en hold run vdd 0               strongarm
-xdrv1  ph1 ck1 vdd 0  clkdrv
-xdrv2  ph2 ck2 vdd 0  clkdrv
+xpump  ph1 ph2 v1 vout vdd 0                        pump
 
 cclkc  clkc  0  15f
 clclk  lclk  0  30f
-cck1   ck1   0  2p
-cck2   ck2   0  2p
+
+* ----------------------------------------------------------------------------
+* Rail load
+* ----------------------------------------------------------------------------
+
+cload  vout  0  100p
+bload  vout  0  i = {i_load} * min(1, max(v(vout), 0) / 0.2)
+
+* The rail and the middle node start near their working levels. Initial
+* conditions are used rather than a source through a resistor because they
+* are released at the first time point, so nothing but the pump feeds the
+* load afterwards.
+.ic v(vout)=4.2 v(v1)=3.0
 
 * ----------------------------------------------------------------------------
 * Run
@@ -86,7 +99,7 @@ cck2   ck2   0  2p
 set num_threads=1
 set wr_singlescale
 tran 0.02n 2500n 0 0.1n
-wrdata clkgen_stress.txt v(clk) v(en) v(tm_shift) v(run) v(lclk) v(clkc) v(ph1) v(ph2) i(vdd)
+wrdata clkgen_stress.txt v(clk) v(en) v(tm_shift) v(run) v(lclk) v(clkc) v(ph1) v(ph2) i(vdd) v(vout) v(v1) v(xpump.ck1a) v(xpump.ck1b) v(xpump.ck2a) v(xpump.ck2b)
 write clkgen_stress.raw
 .endc
 

@@ -48,11 +48,11 @@ xramp     vout_ramp tap_ramp en_ramp vdd_ramp 0 divider
 * Discharge, output and V1 pre-charged
 * ----------------------------------------------------------------------------
 
-* The 100 pF is the off-chip load. V1 carries the two 6 pF stage-1 flying
+* The 100 pF is the off-chip load. V1 carries the two 7 pF stage-1 flying
 * capacitors as kit MIM devices and 0.3 pF of estimated pump parasitics.
 cload    vout_dis 0  100p
-xcfly1   v1_dis 0 sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6 MF=1 m=1
-xcfly2   v1_dis 0 sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6 MF=1 m=1
+xcfly1   v1_dis 0 sky130_fd_pr__cap_mim_m3_1 W=59 L=59 MF=1 m=1
+xcfly2   v1_dis 0 sky130_fd_pr__cap_mim_m3_1 W=59 L=59 MF=1 m=1
 cpar_v1  v1_dis 0  0.3p
 xdis     vout_dis v1_dis en vdd 0 discharge
 

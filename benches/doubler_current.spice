@@ -61,8 +61,10 @@ foreach name 0v 2v 3p5v 4p2v
   meas tran vone avg v(v1)    from=600n to=800n
   let iout_ua = iout*1e6
   let idd_ua  = -idd*1e6
+  let ratio   = idd_ua/iout_ua
   echo "iout_{$name}_ua = $&iout_ua"
   echo "idd_{$name}_ua = $&idd_ua"
+  echo "supply_ratio_{$name} = $&ratio"
   echo "v1_{$name}_v = $&vone"
   let index = $index + 1
   set index = "$&index"

@@ -12,18 +12,23 @@ The plan was read against the specification before design work, once for
 ordinary operation, once for limits, errors and mode changes, once for the
 budgets and once in general. Each reading worked concrete cases by hand from
 the kit's model cards and Liberty, and nothing was simulated at that stage. A
-second reading of the plan added the cases R1 to R3. Every fault changed the
-plan and none eased a requirement.
+second reading of the plan added the cases R1 to R3. The first cut was then
+read again with its regulation waveforms, and the rows 15, 17 and 25 come
+from that reading. Every fault changed the plan and none eased a
+requirement.
 
 2. Faults
 ---------
 
 The table below gives each fault with its severity, the fix, the test or run
-that covers it and the result so far. A result names the run that made it. Figures of
-the regulation, disabled and offset benches at the three corners are those
-of the CI sign-off run of 2026-12-24 (schematic netlists, verdict SIGNOFF
-OPEN); the counter_current and doubler_current figures, the run with CLK
-held low and the idle CPU time come from single-bench runs of the same day.
+that covers it and the result so far. A result names the run that made it.
+Figures of the regulation, disabled, doubler_current and clkgen_stress
+benches come from single-bench sign-off simulations of 2026-12-24 of the
+design with g5v0d10v5 bottom-plate drivers and 7 pF flying capacitors, at
+the corners as now locked (capacitors low at ss_cold and high at ff_hot),
+on schematic netlists. The offset and counter_current figures, which that
+change does not touch, are from the CI sign-off run and single-bench runs of
+the same day on the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -41,23 +46,23 @@ held low and the idle CPU time come from single-bench runs of the same day.
      - Every pump device is g5v0d10v5, in an isolated p-well in deep n-well.
      - stress_lv_v and stress_hv_v of the regulation bench, with the worst
        device, pair and time. At tt, ss_cold and ff_hot
-       stress_hv_v was 4.43, 4.41 and 4.49 V against 5.5 V, worst in the
+       stress_hv_v was 4.48, 4.42 and 4.50 V against 5.5 V, worst in the
        divider's high-side switch XM3 (drain to source) at the first
-       disable; no pump device is a 1.8 V device (regulation bench,
-       schematic, CI sign-off run of 2026-12-24).
+       disable; no pump or driver device is a 1.8 V device (regulation
+       bench, schematic, runs of 2026-12-24).
    * - 2
      - A serial PMOS gated by the opposite flying node stops at
        V_in + |Vtp|, which caps a stage near 190 uA and slows start-up at
        ss_cold to 3 to 5 us.
      - high
      - Forward-controlled gate inverters give about 2VDD of gate drive,
-       stage 2 runs in antiphase and the flying capacitors are 6 pF.
+       stage 2 runs in antiphase and the flying capacitors are 7 pF.
      - doubler_current bench at tt and ss_cold with the output held at 0,
-       2, 3.5 and 4.2 V. One doubler delivered 583, 584, 453 and 251 uA at tt and
-       468, 482, 340 and 110 uA at ss_cold, with open-circuit outputs of
-       4.89 and 4.44 V (doubler_current bench, schematic, runs of
-       2026-12-24). The whole rail entered the band 0.86 us after enable
-       at tt and 1.18 us at ss_cold.
+       2, 3.5 and 4.2 V. The pump delivered 674, 672, 542 and 334 uA at tt
+       and 451, 462, 322 and 114 uA at ss_cold, with open-circuit outputs
+       of 5.03 and 4.48 V (doubler_current bench, schematic, runs of
+       2026-12-24). The whole rail entered the band 0.73 us after enable
+       at tt and 1.25 us at ss_cold.
    * - 3
      - The tester code misses ±2 cycles at ss_cold, because the output
        crosses 4.2 V at only 3.9 mV a cycle.
@@ -66,11 +71,11 @@ held low and the idle CPU time come from single-bench runs of the same day.
        counter start value that centres the latency.
      - code_error_cycles and slope_mv_per_cycle of the regulation bench.
        The VREF +1 mV run is listed as pending. The slope at the first
-       crossing was 28.9, 10.3 and 37.7 mV a cycle at tt, ss_cold and
-       ff_hot. The code errors were met at tt (+0.82 and -0.49 cycles) and
-       ff_hot (+0.26 and -0.97) and missed at ss_cold (+5.37 and +2.86),
-       where the first HOLD comes 3 to 5 cycles after the crossing; that
-       row is pending (regulation bench, schematic, runs of 2026-12-24).
+       crossing was 37.5, 8.1 and 62.4 mV a cycle at tt, ss_cold and
+       ff_hot. The code errors were -0.45 and +0.55 cycles at tt, +0.73
+       and +1.15 at ss_cold and -1.13 and -0.05 at ff_hot, against ±2
+       (regulation bench, schematic, runs of 2026-12-24). The first cut
+       missed at ss_cold (+5.37 and +2.86).
    * - 4
      - Kickback moves VREF behind 10 kΩ by about 20 mV, always early.
      - high
@@ -87,7 +92,7 @@ held low and the idle CPU time come from single-bench runs of the same day.
      - CLK is stopped in the first gate, ahead of any node that toggles.
      - disabled bench at ff_hot, with the counter's cells on the real pins,
        run once with CLK running and once with CLK held low. idd_off_ua
-       was 2.79 uA against 5 uA, and the two runs differed by 0.04 nA
+       was 2.92 uA against 5 uA, and the two runs differed by 0.06 nA
        against 0.1 uA (disabled bench, schematic, run of 2026-12-24).
    * - 6
      - With both phases low a cross-gated serial PMOS conducts backwards
@@ -97,8 +102,8 @@ held low and the idle CPU time come from single-bench runs of the same day.
        gate inverters hold every serial switch off and V1 and VOUT are
        discharged.
      - v1_droop_mv of the regulation bench and the stress figures.
-       V1 fell by 891 mV over the 0 uA
-       window at tt while VOUT held 4.218 V, so V1 still loses charge
+       V1 fell by 645 mV over the 0 uA
+       window at tt while VOUT held 4.223 V, so V1 still loses charge
        during a hold; the path of that charge has not been traced yet and
        is on the pending list (regulation bench, schematic, run of
        2026-12-24).
@@ -121,7 +126,7 @@ held low and the idle CPU time come from single-bench runs of the same day.
      - The discharge block pulls V1 down together with VOUT.
      - The regulation bench re-enables 1 us after a disable, judged by
        stress_hv_v. stress_hv_v over the whole run,
-       re-enable included, was 4.43 V at tt and 4.49 V at ff_hot against
+       re-enable included, was 4.48 V at tt and 4.50 V at ff_hot against
        5.5 V (regulation bench, schematic, runs of 2026-12-24).
    * - 9
      - A 13 us run measures a cut sawtooth at 0 uA, with the mean up to
@@ -142,10 +147,11 @@ held low and the idle CPU time come from single-bench runs of the same day.
      - 250 uA at 1.8 V gives only 46.7% efficiency.
      - medium
      - The supply-current target is 230 uA.
-     - idd_ua and efficiency_pct at tt. idd_ua was 250.9 uA at tt against
+     - idd_ua and efficiency_pct at tt. idd_ua was 270.0 uA at tt against
        400 uA, with the counter's running current included as described in
-       R3; efficiency_pct was 46.65%, below the 50% stretch goal (regulation
-       bench, schematic, run of 2026-12-24).
+       R3; efficiency_pct was 43.4%, below the 50% stretch goal, and fell
+       from 46.65% with the g5v0d10v5 drivers of row 17 (regulation bench,
+       schematic, run of 2026-12-24).
    * - 11
      - 0.35 um res_xhigh_po units give about 100 mV of 3 sigma ratio error
        at the output.
@@ -154,9 +160,9 @@ held low and the idle CPU time come from single-bench runs of the same day.
      - The divider block bench with 30 mismatch samples gave a ratio sigma
        of 0.0107, about 29 mV of 3 sigma at the output against 21 mV in the
        budget. vout_band_mismatch judges the whole rail:
-       over 10 fixed-seed samples at tt vout_mean ran from 4.191 to
-       4.227 V (sigma 11.5 mV) against 3.99 to 4.41 V, and the code errors
-       from -0.55 to +1.49 cycles (regulation bench, schematic, run of
+       over 10 fixed-seed samples at tt vout_mean ran from 4.200 to
+       4.237 V (sigma 11.5 mV) against 3.99 to 4.41 V, and the code errors
+       from -0.56 to +0.83 cycles (regulation bench, schematic, run of
        2026-12-24).
    * - 12
      - One decision a cycle lets three to four 80 mV transfers pass at
@@ -164,25 +170,26 @@ held low and the idle CPU time come from single-bench runs of the same day.
      - medium
      - The comparator decides at every CLK edge and a freeze latch stops
        the pump at the next edge.
-     - ripple_mv at every corner at 0 and 50 uA. At 50 and 0 uA the ripple was 74
-       and 51 mV at tt, 52 and 21 mV at ss_cold and 82 and 72 mV at
-       ff_hot, against 200 mV (regulation bench, schematic, runs of
-       2026-12-24).
+     - ripple_mv at every corner at 0 and 50 uA. At 50 and 0 uA the ripple
+       was 92 and 63 mV at tt, 34 and 24 mV at ss_cold and 131 and 100 mV
+       at ff_hot with capacitors high, against 200 mV (regulation bench,
+       schematic, runs of 2026-12-24).
    * - 13
      - At ff_hot VDD equals the 1.98 V limit, so any overshoot on a 1.8 V
        device misses stress_lv.
      - medium
      - The pump is wholly g5v0d10v5. The figure stays the plain maximum.
-     - stress_lv_v at ff_hot. stress_lv_v was 2.344 V at
-       ff_hot, missed; the row is pending, see R1.
+     - stress_lv_v at ff_hot. stress_lv_v was 2.34 V at
+       ff_hot, missed; the row is pending, see R1 and 15.
    * - 14
      - The res_xhigh_po body term and kickback are systematic and were
        left out of the mean budget.
      - low
      - Both are in the systematic line of the mean and code budgets.
-     - vout_mean and code_error_cycles at every corner. At 50 and 0 uA vout_mean was
-       4.214 and 4.218 V at tt, 4.205 and 4.205 V at ss_cold and 4.222 and
-       4.224 V at ff_hot; the code errors are given under fault 3
+     - vout_mean and code_error_cycles at every corner. At 50 and 0 uA
+       vout_mean was 4.220 and 4.223 V at tt, 4.196 and 4.204 V at ss_cold
+       and 4.244 and 4.244 V at ff_hot; the code errors are given under
+       fault 3
        (regulation bench, schematic, runs of 2026-12-24).
    * - R1
      - The 1.8 V logic runs from VDD, so edge overshoot at ff_hot puts an
@@ -193,11 +200,11 @@ held low and the idle CPU time come from single-bench runs of the same day.
        stack, and seven stack nodes carry MIM capacitors. Meeting ff_hot
        needs devices rated above 1.98 V on the ringing nodes or a logic
        supply held below VDD.
-     - stress_lv_v at ff_hot. Missed: 2.344 V at ff_hot and
+     - stress_lv_v at ff_hot. Missed: 2.34 V at ff_hot and
        2.14 V at tt, worst in the internal node of the kit's delay cell
        on TM_SHIFT; the clkgen_stress bench gave 1.976 V (clkgen) and
        1.986 V (strongarm) at tt. The row is pending with these attempts
-       (runs of 2026-12-24).
+       (runs of 2026-12-24). Superseded by row 15.
    * - R2
      - TM_SHIFT launched from a CLK rising edge while EN is low opens the
        first gate while CLK is high, so the code is read one bit early.
@@ -225,4 +232,53 @@ held low and the idle CPU time come from single-bench runs of the same day.
        2.79 uA at ff_hot with the cells included; the running counter drew
        5.70, 4.85 and 6.93 uA at tt, ss_cold and ff_hot (counter_current
        bench, schematic, runs of 2026-12-24), and 6.3 uA of it is in the
-       250.9 uA of idd_ua at tt.
+       270.0 uA of idd_ua at tt.
+   * - 15
+     - A chain of the kit's inverters at ff, 125 C and 1.98 V peaks at
+       2.07 V by gate-drain feedthrough, so no switching 1.8 V gate on VDD
+       holds stress_lv at ff_hot; the first cut gave 2.344 V.
+     - stop
+     - The bottom-plate drivers are g5v0d10v5 on VDD. The 1.8 V logic
+       moves to a regulated rail below VDD, which is not built yet.
+     - stress_lv_v of every bench with transistors at every corner. Every
+       device of clkdrv and the doubler is now g5v0d10v5, so the pump no
+       longer adds to stress_lv. stress_lv_v of the regulation bench is
+       still 2.14 V at tt and 2.34 V at ff_hot, worst in the kit delay cell
+       on TM_SHIFT (regulation bench, schematic, runs of 2026-12-24). The
+       row stays pending until the logic rail exists.
+   * - 17
+     - g5v0d10v5 drivers of the first cut's strength draw about 440 uA of
+       gate charge at tt, and a plain thick chain leaves the pump at
+       -120 uA at 4.2 V at ss_cold.
+     - stop
+     - Each plate's pull-up is driven from its own phase and its pull-down
+       from the other phase, so both plates of a stage switch on one PH
+       edge and cross near mid-swing at every corner, with no crowbar
+       current in the output stage. A delayed keeper rests the plates low
+       while both phases are low. Five driver designs were tried (design
+       failures, entries 20 to 24).
+     - pump_supply_ratio (doubler_current, tt, at most 7) and
+       supply_current. The ratio was 4.46 at tt, and idd_ua was 270.0 uA
+       at tt against 400 uA. The plate skew at VDD/2 was at most 0.13,
+       0.33 and 0.05 ns at tt, ss_cold and ff_hot with PH1 and PH2 from
+       clkgen and the real pump as load, against 0.5 ns (plate_skew,
+       clkgen_stress bench), and the phase gap at least 0.50 ns
+       (doubler_current, regulation and clkgen_stress benches, schematic,
+       runs of 2026-12-24).
+   * - 25
+     - With capacitors low at ss_cold the first cut gave 69 uA at 4.2 V
+       and regulated only at 4.192 V, and at ff_hot with capacitors high the
+       0 uA ripple grows.
+     - stop
+     - The corners now put capacitors low at ss_cold and high at ff_hot.
+       The flying capacitors are 7 pF and the pump must give at least
+       80 uA at 4.2 V at every corner.
+     - pump_current (doubler_current), then startup, vout_band and
+       tester_code at ss_cold and ripple and stress_hv at ff_hot. The pump
+       gave 114 uA at ss_cold (334 uA at tt, 555 uA at ff_hot). At ss_cold
+       the rail started in 1.25 us, held 4.196 V at 50 uA and gave code
+       errors of +0.73 and +1.15 cycles at 8.1 mV a cycle. At ff_hot the
+       ripple was 131 mV at 50 uA and stress_hv_v 4.50 V. The unloaded
+       pump reaches 5.54 V at ff_hot, which is listed as pending
+       (doubler_current and regulation benches, schematic, runs of
+       2026-12-24).

@@ -195,3 +195,84 @@ the two overlap for a moment at each decision. RUN is therefore taken from
 the other output of the comparator's SR latch and is a port of the
 comparator (INP INN CLK EN HOLD RUN VDD VSS); the SR latch forces it high
 while EN is low, as the plan requires.
+
+20. Plain g5v0d10v5 chain in place of clkdrv
+---------------------------------------------
+
+The 1.8 V drivers overshoot the 1.98 V limit at ff_hot, so the bottom-plate
+drivers were rebuilt from g5v0d10v5 devices. A plain four-stage chain with
+a taper of 4 and a 60/240 um final stage delivered 108 uA at 4.2 V at tt for
+a supply ratio of 10.4, and -112 uA at ss_cold (30/120 um: 84 uA and 10.8 at
+tt, -105 uA at ss_cold). The 1.8 V drivers gave 251 uA at a ratio of 4.27
+and 69 uA. The waveforms showed the cause. The thick PMOS makes each plate
+rise about 1.2 ns after the other plate of its stage has fallen, so both
+serial PMOS conduct backwards in that gap, as in entry 12. All figures in
+entries 20 to 25 come from the doubler_current bench with the output held
+at 4.2 V alone, schematic, with ideal phases through 500 ohm (runs of
+2026-12-24), unless another run is named.
+
+21. Chain with a slow first pull-up
+-----------------------------------
+
+A long first-stage PMOS delays the falling plate, as in the 1.8 V driver.
+With L = 1.5 um the chain gave 276 uA at tt at a ratio of 4.82, but 0 uA at
+ss_cold, and with L = 1.0 um 83 uA at ss_cold but 199 uA and a ratio of
+6.17 at tt. The plate skew at VDD/2 (rising plate less falling plate)
+moved by about 1 ns between ss_cold and ff_hot for every L from 0.8 to
+2.5 um, while the pump loses half its current at ss_cold with 0.5 ns of
+skew either way. No single L served all three corners.
+
+22. Bootstrapped NMOS pull-up
+-----------------------------
+
+A driver with a 40 um NMOS pull-up, its gate lifted to about 2VDD from a
+rail made by a small doubler of its own (two 0.8 pF capacitors into 3 pF),
+and an 80 um NMOS pull-down gave 232 uA at a ratio of 5.88 at tt and 72 uA
+at ss_cold with 6 pF flying capacitors (108 uA with 7.5 pF). Its own pump
+took about 65 uA of a stage-1 driver's supply at tt, its boosted rail
+needed about 200 ns to recover after the input had been held low, and the
+plate skew still spread by about 0.5 ns between ss_cold and ff_hot. It was
+dropped in favour of entry 23.
+
+23. Keeper that acts in the phase gap
+-------------------------------------
+
+The driver was split so that each plate rises on its own phase (UP) and
+falls on the other (DOWN). Both plates of a stage then move on one PH edge,
+the skew spread fell to about 0.1 ns across the corners, and with 6 pF the
+pump gave 280 uA at a ratio of 4.76 at tt, 86 uA at ss_cold and 479 uA at
+ff_hot. With both phases low the output floats, so a keeper NMOS gated by
+the inverted UP was added to rest the plate low after a disable. It also
+conducts in the PH gap and starts the falling plate early: 2, 4 and 8 um
+keepers gave 79, 63 and 33 uA at ss_cold. The keeper's gate is now driven
+by an inverter with a 2 um long pull-up, which turns it on a few ns after
+UP falls. The current at 4.2 V is then unchanged (88 uA at ss_cold with
+6 pF), while a 0.5 um long pull-up cost 8% at ff_hot with 7 pF.
+
+24. Plates left floating after a disable
+----------------------------------------
+
+A disable cuts the running phase to about 2 ns, so with the split driver
+one plate of each stage was left high and another part-way down, and the
+first 0.42 um keeper took about 0.4 us to rest them at ss_cold. A floating
+low plate was coupled down to -0.18 V while the flying nodes discharged
+(clkgen_stress bench, ss_cold, run of 2026-12-24). The delayed keeper is
+8 um wide and brings the plates below 0.5 V within about 15 ns at ss_cold,
+but a plate that was already low still dips to -0.28 V for about 20 ns
+while the flying nodes discharge (same bench and corner). That dip is
+listed with the well-junction check. The clkgen_stress bench measures the
+plate skew over each enabled window alone, because the rest after a
+disable is no phase change of the running pump.
+
+25. Flying capacitors sized for the slow corner
+-----------------------------------------------
+
+With the split driver the pump current at 4.2 V at ss_cold was 86, 101,
+112 and 123 uA with flying capacitors of 6.0, 6.5, 7.0 and 7.4 pF, and the
+supply ratio at tt fell from 4.76 to 4.41. A stage-1 capacitor of 9 pF with
+6 pF in stage 2 gave the same current as 7.5 pF in both (with the 1.8 V
+drivers, 107 uA at ss_cold). The capacitors are 7.0 pF, four 29.5 um units,
+which keeps 40% above the 80 uA needed at ss_cold and the four flying
+capacitors inside the 15,000 um2 of MIM planned (13,900 um2), while the
+ripple at ff_hot with capacitors high rises with the capacitor (133 mV at
+50 uA, regulation bench, schematic, run of 2026-12-24).

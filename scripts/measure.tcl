@@ -112,6 +112,164 @@ proc measure::value_at {time values at} {
 }
 
 # ----------------------------------------------------------------------------
+# Bottom-plate timing
+# ----------------------------------------------------------------------------
+
+# Crossings of level in time order as {time rise|fall}. A sample exactly at
+# the level counts as below it, so rises and falls always alternate.
+proc measure::edges {time values level} {
+    if {[llength $time] != [llength $values] || [llength $time] < 2} {
+        error "measure: [llength $values] values for [llength $time] time points"
+    }
+    set result {}
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    set high [expr {$v0 > $level}]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        set now [expr {$v1 > $level}]
+        if {$now != $high} {
+            set at [expr {$t0 + ($level - $v0) * double($t1 - $t0) / ($v1 - $v0)}]
+            lappend result [list $at [expr {$now ? "rise" : "fall"}]]
+            set high $now
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# Spans {from to} during which the waveform is above level.
+proc measure::high_spans {time values level} {
+    set spans {}
+    set start [lindex $time 0]
+    foreach edge [edges $time $values $level] {
+        lassign $edge at direction
+        if {$direction eq "rise"} {
+            set start $at
+        } else {
+            lappend spans [list $start $at]
+        }
+    }
+    if {[lindex $values end] > $level} {
+        lappend spans [list $start [lindex $time end]]
+    }
+    return $spans
+}
+
+# Index of the edge of the other direction nearest to a time within
+# window, or -1 if there is none.
+proc measure::nearest_opposite {edges at direction window} {
+    set best -1
+    set best_distance $window
+    set index 0
+    foreach edge $edges {
+        set distance [expr {abs([lindex $edge 0] - $at)}]
+        if {[lindex $edge 1] ne $direction && $distance <= $best_distance} {
+            if {$best < 0 || $distance < $best_distance} {
+                set best $index
+                set best_distance $distance
+            }
+        }
+        incr index
+    }
+    return $best
+}
+
+# Skew of two bottom plates at every phase change: the rising plate's
+# crossing less the falling plate's. A rise and a fall of the other plate
+# form a pair when each is the other's nearest opposite edge within window.
+# Returns a dict with changes, a list of {skew at rising} where rising is a
+# or b, and lone, the times of unpaired edges (starts and stops).
+proc measure::plate_skews {time a b level {window 5e-9}} {
+    set edges(a) [edges $time $a $level]
+    set edges(b) [edges $time $b $level]
+
+    # Nearest candidates
+    foreach {plate other} {a b b a} {
+        set choice($plate) {}
+        foreach edge $edges($plate) {
+            lassign $edge at direction
+            lappend choice($plate) [nearest_opposite $edges($other) $at $direction $window]
+        }
+        set paired($plate) [lrepeat [llength $edges($plate)] 0]
+    }
+
+    # Mutual pairs
+    set changes {}
+    set index 0
+    foreach edge $edges(a) partner $choice(a) {
+        if {$partner >= 0 && [lindex $choice(b) $partner] == $index} {
+            lset paired(a) $index 1
+            lset paired(b) $partner 1
+            lassign $edge at_a direction
+            set at_b [lindex $edges(b) $partner 0]
+            if {$direction eq "rise"} {
+                lappend changes [list [expr {$at_a - $at_b}] $at_a a]
+            } else {
+                lappend changes [list [expr {$at_b - $at_a}] $at_b b]
+            }
+        }
+        incr index
+    }
+
+    # Unpaired edges must have the other plate still
+    set lone {}
+    foreach {plate other} {a b b a} {
+        foreach edge $edges($plate) partner $choice($plate) done $paired($plate) {
+            if {$done} continue
+            lassign $edge at direction
+            if {$partner >= 0} {
+                error "measure: the $direction of plate $plate at $at and the nearest edge of plate $other at [lindex $edges($other) $partner 0] do not pair with each other"
+            }
+            foreach other_edge $edges($other) other_done $paired($other) {
+                if {!$other_done && abs([lindex $other_edge 0] - $at) <= $window} {
+                    error "measure: plate $plate has a $direction at $at and plate $other a [lindex $other_edge 1] at [lindex $other_edge 0], and they do not pair"
+                }
+            }
+            lappend lone $at
+        }
+    }
+
+    if {[llength $changes] == 0} {
+        error "measure: no phase change in which both plates move"
+    }
+    return [dict create changes [lsort -real -index 1 $changes] lone [lsort -real $lone]]
+}
+
+# Longest span during which both plates are above level, 0 if never.
+proc measure::plate_overlap {time a b level} {
+    set longest 0.0
+    set spans_b [high_spans $time $b $level]
+    foreach span_a [high_spans $time $a $level] {
+        lassign $span_a from_a to_a
+        foreach span_b $spans_b {
+            lassign $span_b from_b to_b
+            set longest [expr {max($longest, min($to_a, $to_b) - max($from_a, $from_b))}]
+        }
+    }
+    return $longest
+}
+
+# Time points inside [from, to] and the values of each waveform there, as
+# a list of lists beginning with the time.
+proc measure::slice {time waveforms from to} {
+    set first [lsearch -real -sorted -bisect $time $from]
+    if {$first < 0 || [lindex $time $first] < $from} { incr first }
+    set last [lsearch -real -sorted -bisect $time $to]
+    if {$last < $first} {
+        error "measure: no time point between $from and $to"
+    }
+    set result [list [lrange $time $first $last]]
+    foreach values $waveforms {
+        if {[llength $values] != [llength $time]} {
+            error "measure: [llength $values] values for [llength $time] time points"
+        }
+        lappend result [lrange $values $first $last]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
 # Window statistics
 # ----------------------------------------------------------------------------
 

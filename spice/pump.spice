@@ -8,11 +8,14 @@
 * Bottom-plate drivers
 * ----------------------------------------------------------------------------
 
-* Stage 2 runs in antiphase, so its CKA takes the phase of CK1B
-xdrv1a  PH1  CK1A  VDD  VSS  clkdrv
-xdrv1b  PH2  CK1B  VDD  VSS  clkdrv
-xdrv2a  PH2  CK2A  VDD  VSS  clkdrv
-xdrv2b  PH1  CK2B  VDD  VSS  clkdrv
+* Each plate rises on its own phase and falls on the other, so both plates
+* of a stage move on the same PH edge. Stage 2 runs in antiphase, so its CKA
+* takes the phases of CK1B.
+*       UP   DOWN  OUT   VDD  VSS
+xdrv1a  PH1  PH2   CK1A  VDD  VSS  clkdrv
+xdrv1b  PH2  PH1   CK1B  VDD  VSS  clkdrv
+xdrv2a  PH2  PH1   CK2A  VDD  VSS  clkdrv
+xdrv2b  PH1  PH2   CK2B  VDD  VSS  clkdrv
 
 * ----------------------------------------------------------------------------
 * Doubler stages

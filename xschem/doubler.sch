@@ -13,7 +13,8 @@ T {Cross-coupled NMOS} -40 -560 0 0 0.4 0.4 {}
 T {24/0.5 in four fingers, about 200 ohm with
 the G*VDD gate drive of the opposite node} -40 -520 0 0 0.2 0.2 {}
 T {Flying capacitors} 560 -560 0 0 0.4 0.4 {}
-T {Four 27.24 um units, 6.0 pF} 560 -520 0 0 0.2 0.2 {}
+T {Four 29.5 um units, 7.0 pF, for at least 80 uA
+at 4.2 V at ss_cold with capacitors low (6.0 pF gave 88 uA)} 560 -520 0 0 0.2 0.2 {}
 T {Estimated parasitics} 960 -560 0 0 0.4 0.4 {}
 T {Wiring on the flying nodes, bottom plate
 and wiring on the clock nodes} 960 -520 0 0 0.2 0.2 {}
@@ -283,10 +284,10 @@ C {lab_pin.sym} 320 470 0 1 {name=l49 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 320 530 0 1 {name=l50 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 280 500 0 0 {name=l51 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 500 0 1 {name=l52 sig_type=std_logic lab=LB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=CA model=cap_mim_m3_1 W=27.24 L=27.24 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=CA model=cap_mim_m3_1 W=29.5 L=29.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 1 {name=l53 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 600 -370 0 1 {name=l54 sig_type=std_logic lab=CKA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=CB model=cap_mim_m3_1 W=27.24 L=27.24 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=CB model=cap_mim_m3_1 W=29.5 L=29.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 1 {name=l55 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 800 -370 0 1 {name=l56 sig_type=std_logic lab=CKB}
 C {capa.sym} 1000 -400 0 0 {name=cw_fa m=1 value=50f}

@@ -95,6 +95,62 @@ for {set i 0} {$i <= 4000} {incr i} {
 write_case readout.txt $banner $rows
 
 # ----------------------------------------------------------------------------
+# Bottom plates
+# ----------------------------------------------------------------------------
+# Plates a and b swing 0 to 1.8 V in 0.2 ns ramps, sampled every 0.05 ns.
+# a rises alone at 5 ns, the plates swap at 15, 25, 35 and 45 ns (b rising
+# first), and a falls alone at 55 ns. At each swap the rising plate crosses
+# 0.9 V skew/2 after the swap time and the falling plate skew/2 before it.
+
+proc plate_level {t crossings} {
+    set v 0.0
+    foreach crossing $crossings {
+        lassign $crossing at direction
+        set ramp [expr {min(1.0, max(0.0, ($t - $at + 0.1e-9) / 0.2e-9))}]
+        set v [expr {$direction eq "rise" ? $v + 1.8 * $ramp : $v - 1.8 * $ramp}]
+    }
+    return $v
+}
+
+proc plates {skews} {
+    set a {{5e-9 rise}}
+    set b {}
+    set swap 15e-9
+    set rising b
+    foreach skew $skews {
+        set rise [list [expr {$swap + 0.5 * $skew}] rise]
+        set fall [list [expr {$swap - 0.5 * $skew}] fall]
+        if {$rising eq "a"} {
+            lappend a $rise
+            lappend b $fall
+            set rising b
+        } else {
+            lappend b $rise
+            lappend a $fall
+            set rising a
+        }
+        set swap [expr {$swap + 10e-9}]
+    }
+    lappend a {55e-9 fall}
+    set rows {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 0.05e-9}]
+        lappend rows [list [format %.6e $t] \
+            [format %.6f [plate_level $t $a]] [format %.6f [plate_level $t $b]]]
+    }
+    return $rows
+}
+
+# The extremes come first (0.4 ns, then -0.6 ns ahead of -0.2 ns), and the
+# largest magnitude is negative and follows a smaller positive one.
+write_case plates.txt $banner [plates {0.4e-9 -0.6e-9 -0.2e-9 0.3e-9}]
+
+# The extremes follow a skew of their own sign (0.8 ns after 0.3 ns, -0.5 ns
+# after -0.2 ns), and the largest magnitude is positive and precedes a
+# smaller negative one.
+write_case plates_late.txt $banner [plates {-0.2e-9 0.3e-9 0.8e-9 -0.5e-9}]
+
+# ----------------------------------------------------------------------------
 # Broken files
 # ----------------------------------------------------------------------------
 

@@ -1,6 +1,6 @@
 # truboost
 
-truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester.
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester.
 
 ## 1. Block diagram
 
@@ -19,24 +19,30 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below are from the CI sign-off run of 2026-12-24 (`.ci/run` on a clean clone, `signoff run signoff/truboost.toml`, schematic netlists, verdict SIGNOFF OPEN); the bench and corner of each figure are named in its row and column. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The figures below come from single-bench sign-off simulations of 2026-12-24 (`signoff sim signoff/truboost.toml BENCH --corner CORNER`, schematic netlists) of the design with g5v0d10v5 bottom-plate drivers and 7 pF flying capacitors, at the corners as locked now (capacitors low at ss_cold, high at ff_hot). The comparator offset is from the CI sign-off run of 2026-12-24 on the first cut, whose comparator is unchanged. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
 
-| Row | Specification's limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, vout_band | 3.99 to 4.41 V | 4.214, 4.218 V | 4.205, 4.205 V | 4.222, 4.224 V | regulation |
-| vout_band_mismatch | 3.99 to 4.41 V, 10 samples | 4.191 to 4.227 V over 10 samples, both windows | | | regulation, 10 samples |
-| ripple | at most 200 mV | 74, 51 mV | 52, 21 mV | 82, 72 mV | regulation |
-| startup | at most 3 us | 0.854, 0.860 us | 1.183, 1.174 us | 0.711, 0.717 us | regulation |
-| supply_current | at most 400 uA at tt | 250.9 uA | | | regulation |
-| disabled_current | at most 5 uA at ff_hot | | | 2.79 uA | disabled |
-| tester_code | -2 to 2 cycles | +0.82, -0.49 | +5.37, +2.86 (pending) | +0.26, -0.97 | regulation |
-| efficiency (stretch) | at least 50% at tt | 46.65% (missed) | | | regulation |
-| stress_lv | at most 1.98 V | 2.14 V (pending) | 1.841 V | 2.344 V (pending) | regulation |
-| stress_hv | at most 5.5 V | 4.432 V | 4.413 V | 4.486 V | regulation |
+| function_tt, vout_band | 3.99 to 4.41 V | 4.220, 4.223 V | 4.196, 4.204 V | 4.244, 4.244 V | regulation |
+| vout_band_mismatch | 3.99 to 4.41 V, 10 samples | 4.200 to 4.237 V over 10 samples, both windows | | | regulation, 10 samples |
+| ripple | at most 200 mV | 92, 63 mV | 34, 24 mV | 131, 100 mV | regulation |
+| startup | at most 3 us | 0.734 us | 1.236, 1.245 us | 0.520, 0.521 us | regulation |
+| supply_current | at most 400 uA at tt | 270.0 uA | | | regulation |
+| disabled_current | at most 5 uA at ff_hot | | | 2.92 uA | disabled |
+| tester_code | -2 to 2 cycles | -0.45, +0.55 | +0.73, +1.15 | -1.13, -0.05 | regulation |
+| efficiency (stretch) | at least 50% at tt | 43.4% (missed) | | | regulation |
+| stress_lv | at most 1.98 V | 2.14 V (pending) | 1.833 V | 2.34 V (pending) | regulation |
+| stress_hv | at most 5.5 V | 4.479 V | 4.416 V | 4.503 V | regulation |
 | comparator_offset | sigma at most 5 mV, 30 samples | 2.91 mV | | | offset, 30 samples |
-| model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
+| pump_current (project) | at least 80 uA at 4.2 V | 333.7 uA | 114.1 uA | 554.5 uA | doubler_current |
+| pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
+| phase_nonoverlap (project) | at least 0 ns | 0.675 ns | 1.003 ns | 0.501 ns | clkgen_stress |
+| plate_skew (project) | at most 0.5 ns | 0.129 ns | 0.331 ns | 0.050 ns | clkgen_stress |
+| ldo_phase_margin, model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
-The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. At tt it took 7.84 minutes on one thread with the machine otherwise idle, against a budget of 8 minutes (run of 2026-12-24). The same deck, with the same 152,858 time points, has since logged 15.3 minutes in a plain ngspice run of the sign-off deck alone on the idle machine (`.spiceinit` with ngbehavior=hsa and one thread), 12.1 minutes beside the ten mismatch samples, and 18.7 minutes in the CI sign-off run of commit 5ea5a40 (9.6 minutes in the earlier CI run of d57f463), all on 2026-12-24. Equal time-point counts point to the machine's speed rather than the solver's work as the cause of the spread (step counts and iterations were not compared), but the budget is met in one run only, and `regulation_cpu` stays on the pending list.
+The project rows hold the pump's headroom and timing. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly.
+
+The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the runs above it took 9.5 minutes at tt, 9.4 at ss_cold and 8.2 at ff_hot, each beside one to five other simulations, against a budget of 8 minutes. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
 
 ## 3. Use
 
