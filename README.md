@@ -19,7 +19,7 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from single-bench sign-off simulations of 2026-12-24 (`signoff sim signoff/truboost.toml BENCH --corner CORNER`, schematic netlists) of the design with g5v0d10v5 bottom-plate drivers and 7 pF flying capacitors, at the corners as locked now (capacitors low at ss_cold, high at ff_hot). The comparator offset is from the CI sign-off run of 2026-12-24 on the first cut, whose comparator is unchanged. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The figures below come from single-bench sign-off simulations of 2026-12-24 (`signoff sim signoff/truboost.toml BENCH --corner CORNER`, schematic netlists) of the design with g5v0d10v5 bottom-plate drivers and 7 pF flying capacitors, at the corners as locked now (capacitors low at ss_cold, high at ff_hot). The CI sign-off run of commit 237f773 (2026-12-24, `.ci/run` on a clean clone, verdict SIGNOFF OPEN) gave the same figures for every row in the table, and the comparator offset is from that run. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from single-bench sign-off simulations of 2026-12-24 (`si
 
 The project rows hold the pump's headroom and timing. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly.
 
-The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the runs above it took 9.5 minutes at tt, 9.4 at ss_cold and 8.2 at ff_hot, each beside one to five other simulations, against a budget of 8 minutes. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
+The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the single-bench runs above it took 9.5 minutes at tt, 9.4 at ss_cold and 8.2 at ff_hot, each beside one to five other simulations, and 8.8 to 10.1 minutes in the CI run of 237f773, against a budget of 8 minutes. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
 
 ## 3. Use
 
