@@ -274,5 +274,5 @@ supply ratio at tt fell from 4.76 to 4.41. A stage-1 capacitor of 9 pF with
 drivers, 107 uA at ss_cold). The capacitors are 7.0 pF, four 29.5 um units,
 which keeps 40% above the 80 uA needed at ss_cold and the four flying
 capacitors inside the 15,000 um2 of MIM planned (13,900 um2), while the
-ripple at ff_hot with capacitors high rises with the capacitor (133 mV at
-50 uA, regulation bench, schematic, run of 2026-12-24).
+ripple at ff_hot with capacitors high rises with the capacitor (131 mV at
+50 uA, regulation bench, schematic, CI sign-off run of commit 237f773).

@@ -31,7 +31,7 @@ set half [expr {0.5 * $vdd}]
 
 if {[catch {
     set wave [measure::read_table [file join $dir clkgen_stress.txt] \
-        {clk en tm_shift run lclk clkc ph1 ph2 idd vout v1 ck1a ck1b ck2a ck2b}]
+        {clk en tm_shift run lclk clkc ph1 ph2 idd vout ck1a ck1b ck2a ck2b}]
     foreach name {time clk en tm_shift run lclk clkc ph1 ph2 vout} {
         set $name [dict get $wave $name]
     }
@@ -75,13 +75,12 @@ if {[catch {
     }
     figure phase_gap_min_ns [tcl::mathfunc::min {*}$gaps]
 
-    # Bottom-plate skew and overlap of each stage
+    # Bottom-plate skew of each stage
     # Each enabled window is measured on its own. A disable cuts the running
     # phase short and the delayed keepers then rest the plates low, which
     # is no phase change of the running pump.
     set enabled [measure::high_spans $time $en $half]
     set skews {}
-    set overlap 0.0
     foreach stage {1 2} {
         set changes {}
         set lone 0
@@ -91,7 +90,6 @@ if {[catch {
             set timing [measure::plate_skews $window_time $plate_a $plate_b $half]
             lappend changes {*}[dict get $timing changes]
             incr lone [llength [dict get $timing lone]]
-            set overlap [expr {max($overlap, [measure::plate_overlap $window_time $plate_a $plate_b $half])}]
         }
         figure plate_skew_stage${stage}_max_ns [expr {[lindex [measure::worst $changes max] 0] * 1e9}]
         figure plate_skew_stage${stage}_min_ns [expr {[lindex [measure::worst $changes min] 0] * 1e9}]
@@ -105,7 +103,6 @@ if {[catch {
     figure plate_skew_max_ns [expr {abs($skew) * 1e9}]
     puts "plate_skew_worst: [format %.4g [expr {$skew * 1e9}]] ns, stage $stage,\
         CK${stage}[string toupper $plate] rising at [format %.6g [expr {$at * 1e9}]] ns"
-    figure plate_overlap_max_ns [expr {$overlap * 1e9}]
 
     # Rail range
     figure vout_min_v [tcl::mathfunc::min {*}$vout]

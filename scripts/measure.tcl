@@ -236,20 +236,6 @@ proc measure::plate_skews {time a b level {window 5e-9}} {
     return [dict create changes [lsort -real -index 1 $changes] lone [lsort -real $lone]]
 }
 
-# Longest span during which both plates are above level, 0 if never.
-proc measure::plate_overlap {time a b level} {
-    set longest 0.0
-    set spans_b [high_spans $time $b $level]
-    foreach span_a [high_spans $time $a $level] {
-        lassign $span_a from_a to_a
-        foreach span_b $spans_b {
-            lassign $span_b from_b to_b
-            set longest [expr {max($longest, min($to_a, $to_b) - max($from_a, $from_b))}]
-        }
-    }
-    return $longest
-}
-
 # Time points inside [from, to] and the values of each waveform there, as
 # a list of lists beginning with the time.
 proc measure::slice {time waveforms from to} {

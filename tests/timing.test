@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# timing.test  tests of the bottom-plate skew and overlap
+# timing.test  tests of the bottom-plate skew and its windows
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -106,25 +106,20 @@ test skew-7 {a pair farther apart than the window is not paired} -body {
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
-# Overlap
+# Windows
 # ----------------------------------------------------------------------------
 
-test overlap-1 {the longest overlap is the most negative skew} -body {
-    set early [measure::read_table [file join $cases plates.txt] {a b}]
-    set late [measure::read_table [file join $cases plates_late.txt] {a b}]
-    list [near [measure::plate_overlap [dict get $early time] [dict get $early a] \
-              [dict get $early b] 0.9] 0.6e-9 1e-13] \
-         [near [measure::plate_overlap [dict get $late time] [dict get $late a] \
-              [dict get $late b] 0.9] 0.5e-9 1e-13]
-} -result {1 1}
+test spans-1 {spans above the level, one open at the end} -body {
+    measure::high_spans {0 1 2 3 4 5 6} {0 2 2 0 0 2 2} 1
+} -result {{0.5 2.5} {4.5 6}}
 
-test overlap-2 {plates never high together overlap by 0} -body {
-    measure::plate_overlap {0 1 2 3 4 5} {0 1 1 0 0 0} {0 0 0 0 1 1} 0.5
-} -result 0.0
+test spans-2 {a waveform high from the start opens at the first point} -body {
+    measure::high_spans {0 1 2 3} {2 2 0 0} 1
+} -result {{0 1.5}}
 
-test overlap-3 {a plate high at both ends counts to the ends} -body {
-    measure::plate_overlap {0 1 2 3} {1 1 1 1} {0 1 1 1} 0.5
-} -result 2.5
+test spans-3 {a waveform never above the level has no span} -body {
+    measure::high_spans {0 1 2} {0 1 0} 1
+} -result {}
 
 test slice-1 {the points inside the window, ends included} -body {
     measure::slice {0 1 2 3 4 5} {{10 11 12 13 14 15} {5 4 3 2 1 0}} 1 3.5

@@ -24,13 +24,14 @@ more steeply, so the falling plate lags the rising
 one by a fraction of an edge. A small overlap costs
 less than a gap, in which both serial PMOS conduct
 backwards.} -440 560 0 0 0.25 0.25 {}
-T {Thin inputs, about 5 fF
-on each PH line} -440 -400 0 0 0.2 0.2 {}
+T {Small inputs, about 5 fF
+each on a PH line} -440 -400 0 0 0.2 0.2 {}
 T {Pulls GP down fast
 to turn MPO on} -40 -400 0 0 0.2 0.2 {}
 T {240 um, because a g5v0d10v5 PMOS gives
-about 14 uA per um at ss_cold; edges of
-about 2 ns into 6 pF there} 260 -400 0 0 0.2 0.2 {}
+about 14 uA per um at ss_cold; the plate
+rises in 0.3 ns and falls in 0.6 ns there
+(10 to 90%, pump output at 4.2 V)} 260 -400 0 0 0.2 0.2 {}
 T {NMOS about four times
 stronger per um} 260 470 0 0 0.2 0.2 {}
 T {Delayed keeper} 460 -200 0 0 0.4 0.4 {}
