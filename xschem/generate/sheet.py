@@ -28,6 +28,7 @@ class Sheet:
     def __init__(self):
         self.lines = []
         self.label = 0
+        self.fets = 0
         self.x = 0
         self.y = 0
         self.group_x = 0
@@ -46,10 +47,11 @@ class Sheet:
         self.label += 1
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.label} lab={net}}}")
 
-    def fet(self, name, kind, d, g, s, b, W, L, nf=1, note=None, x=None, y=None, lvt=False):
+    def fet(self, name, kind, d, g, s, b, W, L, nf=1, note=None, x=None, y=None, hv=False):
         x = self.x if x is None else x
         y = self.y if y is None else y
-        model = ("nfet_01v8" if kind == "n" else "pfet_01v8")
+        oxide = "g5v0d10v5" if hv else "01v8"
+        model = f"{kind}fet_{oxide}"
         sym = f"sky130_fd_pr/{model}.sym"
         attr = FET_ATTR.format(W=W, L=L, nf=nf, model=model)
         self.lines.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name}\n{attr}}}")
@@ -84,17 +86,18 @@ class Sheet:
 class Logic:
     """Static CMOS gates expanded into FETs on a sheet, laid out left to right."""
 
-    def __init__(self, sheet, vdd="VDD", vss="VSS", lp=0.25):
+    def __init__(self, sheet, vdd="VDD", vss="VSS", lp=0.25, hv=False):
         self.s = sheet
+        self.hv = hv
         self.lp = lp
         self.vdd = vdd
         self.vss = vss
-        self.n = 0
         self.count = 0
 
     def _name(self, kind):
-        self.n += 1
-        return f"M{self.n}"
+        # one numbering per sheet, so a thick and a thin Logic can share it
+        self.s.fets += 1
+        return f"M{self.s.fets}"
 
     def place(self, x, y):
         self.s.x, self.s.y = x, y
@@ -109,17 +112,17 @@ class Logic:
     def fet(self, kind, d, g, s, W, L=None, nf=1, note=None, dy=0):
         b = self.vss if kind == "n" else self.vdd
         if L is None:
-            L = 0.15 if kind == "n" else self.lp
+            L = 0.5 if self.hv else (0.15 if kind == "n" else self.lp)
         y0 = self.s.y
-        self.s.fet(self._name(kind), kind, d, g, s, b, W, L, nf, note, y=y0 + dy)
+        self.s.fet(self._name(kind), kind, d, g, s, b, W, L, nf, note, y=y0 + dy, hv=self.hv)
         self.count += 1
 
-    def inv(self, a, y, wn=0.42, wp=0.84, ln=0.15, lp=None, note=None):
+    def inv(self, a, y, wn=0.42, wp=0.84, ln=None, lp=None, note=None):
         self.fet("p", y, a, self.vdd, wp, lp, note=note, dy=-80)
         self.fet("n", y, a, self.vss, wn, ln, dy=60)
         self.step()
 
-    def nand(self, ins, y, wn=0.84, wp=0.84, ln=0.15, lp=None, note=None, tag="n"):
+    def nand(self, ins, y, wn=0.84, wp=0.84, ln=None, lp=None, note=None, tag="n"):
         for i, a in enumerate(ins):
             self.fet("p", y, a, self.vdd, wp, lp, note=note if i == 0 else None, dy=-80)
             self.step(60)
@@ -130,7 +133,7 @@ class Logic:
             self.step(60)
         self.step(50)
 
-    def nor(self, ins, y, wn=0.42, wp=1.68, ln=0.15, lp=None, note=None, tag="p", wps=None):
+    def nor(self, ins, y, wn=0.42, wp=1.68, ln=None, lp=None, note=None, tag="p", wps=None):
         mid = [self.vdd] + [f"{y}_{tag}{i}" for i in range(1, len(ins))] + [y]
         for i, a in enumerate(ins):
             w = wps[i] if wps else wp
