@@ -4,6 +4,8 @@
 
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER  ?= tt
 
 REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
@@ -21,6 +23,7 @@ rtl:
 
 synth:
 	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/cells.tcl > build/cells.log 2>&1
 	$(TCLSH) scripts/counter_spice.tcl
 
 stress: netlist
