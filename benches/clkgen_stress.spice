@@ -100,7 +100,7 @@ set num_threads=1
 set wr_singlescale
 tran 0.02n 2500n 0 0.1n
 wrdata clkgen_stress.txt v(clk) v(en) v(tm_shift) v(run) v(lclk) v(clkc) v(ph1) v(ph2) i(vdd) v(vout) v(xpump.ck1a) v(xpump.ck1b) v(xpump.ck2a) v(xpump.ck2b)
-write clkgen_stress.raw
+write stress.raw
 .endc
 
 .end

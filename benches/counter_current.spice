@@ -39,6 +39,7 @@ ctm   tm_sdo  0  5f
 .control
 set num_threads=1
 tran 0.1n 1.82u
+write stress.raw
 meas tran i_count avg i(vdd) from=400n to=800n
 meas tran i_stop  avg i(vdd) from=1012n to=1812n
 let counter_count_ua = -i_count * 1e6

@@ -48,6 +48,7 @@ cload    vout    0  100p
 .control
 set num_threads=1
 tran 0.1n 3u
+write stress.raw
 meas tran idd_avg avg i(vdd) from=2u to=3u
 let idd_off_ua = -idd_avg * 1e6
 echo "idd_off_ua = $&idd_off_ua"
@@ -57,6 +58,7 @@ meas tran v1_off max v(xdut.v1) from=2u to=3u
 * currents must differ by less than 0.1 uA (design review, fault 5).
 alter @vclk[pulse] = [ 0 0 10n 0.5n 0.5n 9.5n 20n ]
 tran 0.1n 3u
+write stress2.raw
 meas tran idd_low avg i(vdd) from=2u to=3u
 let idd_off_clk_low_ua = -idd_low * 1e6
 let idd_clock_delta_ua = tran1.idd_off_ua - idd_off_clk_low_ua

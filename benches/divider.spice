@@ -72,10 +72,11 @@ xleak     vout_leak v1_leak en_ramp vdd_ramp 0 discharge
 
 .control
 set num_threads=1
-save v(vout) v(tap) v(en) i(vout) i(vvdd) v(vout_ramp) v(tap_ramp) v(vout_dis) v(v1_dis) i(vout_leak) i(vv1_leak)
+save all
 * Gear integration avoids the trapezoidal ringing that swamps nA currents.
 option method=gear
 tran 1n 16u 0 5n
+write stress.raw
 
 * A failed meas keeps the value set here, so every figure built on one fails.
 let unset = -1

@@ -61,13 +61,14 @@ cw_vref  inn   0  15f
 .control
 set num_threads=1
 set fail = 0
-save v(vout) v(tap) v(inn) v(hold) v(clkc) i(vdd_cmp)
+save all
 
 * ----------------------------------------------------------------------------
 * Coarse pass
 * ----------------------------------------------------------------------------
 
 tran 0.1n 700n
+write stress.raw
 let half = vsup / 2
 let t_hold = -1
 meas tran hold_start find v(hold) at=140n
@@ -109,6 +110,7 @@ alterparam tramp = 500n
 alterparam tstop = 780n
 reset
 tran 0.1n 780n
+write stress2.raw
 let half = vsup / 2
 let high = 0.9 * vsup
 let t_hold = -1

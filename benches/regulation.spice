@@ -125,7 +125,7 @@ set wr_singlescale
 tran 0.1n 21.3u 0 1n uic
 rusage time
 wrdata regulation.txt v(vout) v(xdut.hold) i(vdd) v(en) v(clk) v(tm_shift) v(tm_sdo) v(xdut.v1) v(load_on)
-write regulation.raw
+write stress.raw
 .endc
 
 .end

@@ -5,7 +5,6 @@
 
 set here [file dirname [info script]]
 source [file join $here measure.tcl]
-source [file join $here stress.tcl]
 
 proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
@@ -146,34 +145,12 @@ if {[catch {
 }
 
 # ----------------------------------------------------------------------------
-# Device stress of clkgen and strongarm
+# Device stress, also of clkgen and strongarm alone
 # ----------------------------------------------------------------------------
 
 if {[catch {
-    set devices {}
-    foreach device [stress::devices [file join $dir run.sp]] {
-        if {[string match xgen.* [lindex $device 0]] || [string match xcmp.* [lindex $device 0]]} {
-            lappend devices $device
-        }
-    }
-    set order [stress::script $devices [file join $dir clkgen_stress.raw] [file join $dir stress.sp]]
-    set measured [stress::run $order [file join $dir stress.sp]]
-    lassign [stress::worst $devices $measured lv] value device pair at
-    figure stress_lv_v $value
-    puts "stress_lv_worst: $device $pair at [format %.4g [expr {$at * 1e9}]] ns"
-    puts "stress_devices: [llength $devices]"
-
-    # each cell on its own
-    foreach {cell prefix} {clkgen xgen strongarm xcmp} {
-        set own {}
-        foreach device $devices {
-            if {[string match $prefix.* [lindex $device 0]]} { lappend own $device }
-        }
-        lassign [stress::worst $own $measured lv] value device pair at
-        figure stress_lv_${cell}_v $value
-        puts "stress_lv_${cell}_worst: $device $pair at [format %.4g [expr {$at * 1e9}]] ns"
-    }
-    file delete [file join $dir clkgen_stress.raw]
-} message]} {
-    fail $message
+    exec [info nameofexecutable] [file join $here stress_post.tcl] \
+        clkgen xgen strongarm xcmp >@ stdout 2>@ stderr
+}]} {
+    fail "device stress failed"
 }

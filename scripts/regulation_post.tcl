@@ -5,7 +5,6 @@
 
 set here [file dirname [info script]]
 source [file join $here measure.tcl]
-source [file join $here stress.tcl]
 
 proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
@@ -150,18 +149,9 @@ if {[catch {
 # ----------------------------------------------------------------------------
 
 if {[catch {
-    set devices [stress::devices [file join $dir run.sp]]
-    set order [stress::script $devices [file join $dir regulation.raw] [file join $dir stress.sp]]
-    set measured [stress::run $order [file join $dir stress.sp]]
-    foreach class {lv hv} {
-        lassign [stress::worst $devices $measured $class] value device pair at
-        figure stress_${class}_v $value
-        puts "stress_${class}_worst: $device $pair at [format %.4g [expr {$at * 1e6}]] us"
-    }
-    puts "stress_devices: [llength $devices]"
-    file delete [file join $dir regulation.raw]
-} message]} {
-    fail $message
+    exec [info nameofexecutable] [file join $here stress_post.tcl] >@ stdout 2>@ stderr
+}]} {
+    fail "device stress failed"
 }
 
 # ----------------------------------------------------------------------------

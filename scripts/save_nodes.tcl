@@ -38,17 +38,13 @@ set lines {}
 foreach line [split $text \n] {
     if {![regexp -nocase {^\.include\s+\S*build/stress/} $line]} { lappend lines $line }
 }
-# Kit standard cells are copied in, since the reader skips the PDK's files
 set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-set fh [open $library]
-set kit [read $fh]
-close $fh
 
 set flat [file join $out $bench.flat.spice]
 set fh [open $flat w]
 puts $fh [lindex $lines 0]
 foreach cell $cells { puts $fh ".include $cell" }
-puts $fh $kit
+puts $fh ".include $library"
 puts $fh [join [lrange $lines 1 end] \n]
 close $fh
 

@@ -4,8 +4,25 @@
 
 namespace eval stress {
     variable classes {
-        lv {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
-        hv {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
+        lv {
+            sky130_fd_pr__nfet_01v8          sky130_fd_pr__pfet_01v8
+            sky130_fd_pr__pfet_01v8_hvt      sky130_fd_pr__nfet_01v8_lvt
+            sky130_fd_pr__pfet_01v8_lvt      sky130_fd_pr__special_nfet_01v8
+            sky130_fd_pr__special_pfet_01v8_hvt
+        }
+        hv {
+            sky130_fd_pr__nfet_g5v0d10v5     sky130_fd_pr__pfet_g5v0d10v5
+        }
+    }
+    variable labels {
+        lv "1.8 V"
+        hv "g5v0d10v5"
+    }
+    # Kit devices without a MOS inside
+    variable passives {
+        sky130_fd_pr__cap_mim_m3_1       sky130_fd_pr__cap_mim_m3_2
+        sky130_fd_pr__res_xhigh_po*      sky130_fd_pr__res_high_po*
+        sky130_fd_pr__res_generic_*      sky130_fd_pr__diode_*
     }
 }
 
@@ -14,7 +31,9 @@ namespace eval stress {
 # ----------------------------------------------------------------------------
 
 # Joins continuation lines, drops comments and control sections, and
-# follows .include files other than the PDK's model files.
+# follows .include files. The kit's device models under libs.tech are not
+# read, but its standard cell netlists under libs.ref are, since those
+# cells are made of MOS.
 proc stress::logical_lines {path {depth 0}} {
     if {$depth > 8} {
         error "stress: includes nested too deep at $path"
@@ -53,7 +72,7 @@ proc stress::logical_lines {path {depth 0}} {
         regsub {\s;.*$} $trimmed {} trimmed
         regsub {\s\$ .*$} $trimmed {} trimmed
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $trimmed -> file]} {
-            if {[string match "*/libs.tech/*" $file] || [string match "*/libs.ref/*" $file]} continue
+            if {[string match "*/libs.tech/*" $file]} continue
             if {[file pathtype $file] ne "absolute"} {
                 set file [file join [file dirname $path] $file]
             }
@@ -138,13 +157,18 @@ proc stress::devices {path} {
     return $found
 }
 
+# Class of a kit MOS, "passive" for a kit device without one, "" otherwise.
 proc stress::class_of {model} {
     variable classes
+    variable passives
     dict for {class models} $classes {
         if {$model in $models} { return $class }
     }
-    if {[regexp {^sky130_fd_pr__[np]fet} $model]} {
-        error "stress: MOS model $model has no stress class"
+    foreach pattern $passives {
+        if {[string match $pattern $model]} { return passive }
+    }
+    if {[string match sky130_fd_pr__* $model]} {
+        error "stress: kit device $model has no stress class"
     }
     return ""
 }
@@ -166,6 +190,7 @@ proc stress::expand {subckts words prefix map foundVar depth} {
         }
     }
     set class [class_of $model]
+    if {$class eq "passive"} return
     if {$class ne ""} {
         if {[llength $local] != 4} {
             error "stress: MOS $prefix$name has [llength $local] terminals"
@@ -173,7 +198,10 @@ proc stress::expand {subckts words prefix map foundVar depth} {
         lappend found [list $prefix$name $class {*}$local]
         return
     }
-    if {![dict exists $subckts $model]} return
+    if {![dict exists $subckts $model]} {
+        error "stress: $prefix$name is an instance of $model, which is neither\
+            defined in the netlist nor a kit device"
+    }
     set ports [dict get $subckts $model ports]
     if {[llength $ports] != [llength $local]} {
         error "stress: $prefix$name gives $model [llength $local] nodes for [llength $ports] ports"
@@ -186,6 +214,116 @@ proc stress::expand {subckts words prefix map foundVar depth} {
 }
 
 # ----------------------------------------------------------------------------
+# MOS count of the simulated netlist
+# ----------------------------------------------------------------------------
+
+# MOS instances in ngspice's own expanded listing of the netlist, which is
+# parsed and not simulated. Each kit MOS is a subcircuit around one M line,
+# so the instance path of that subcircuit is returned for each M line.
+proc stress::listed_mos {path} {
+    if {![file exists $path]} {
+        error "stress: netlist file $path is missing"
+    }
+    set dir [file dirname [file normalize $path]]
+    set stem [file rootname [file tail $path]]
+    set deck [file join $dir ${stem}_listing.sp]
+    set listing [file join $dir ${stem}_listing.txt]
+
+    # Netlist without its control section, analyses or output cards
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set kept [list [lindex $lines 0]]
+    set control 0
+    foreach line [lrange $lines 1 end] {
+        set lower [string tolower [string trim $line]]
+        if {[string match ".control*" $lower]} { set control 1; continue }
+        if {[string match ".endc*" $lower]} { set control 0; continue }
+        if {$control} continue
+        if {[regexp {^\.(end|tran|op|dc|ac|noise|tf|sens|pz|disto|pss|meas\S*|print|plot|four|probe|save)(\s|$)} $lower]} continue
+        lappend kept $line
+    }
+    set fh [open $deck w]
+    puts $fh [join $kept \n]
+    puts $fh ".control"
+    puts $fh "set num_threads=1"
+    puts $fh "listing e > [file tail $listing]"
+    puts $fh "quit 0"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+
+    file delete $listing
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b [file tail $deck] 2>@1} log]
+    cd $here
+    if {$failed || ![file exists $listing]} {
+        file delete $listing
+        error "stress: ngspice could not list $path\n[string range $log end-2000 end]"
+    }
+
+    set found {}
+    set lines 0
+    set fh [open $listing]
+    try {
+        while {[gets $fh line] >= 0} {
+            if {![regexp {^\s*\d+ : (\S+)} $line -> name]} continue
+            incr lines
+            set name [string tolower $name]
+            if {[string index $name 0] ne "m"} continue
+            if {[string match m.* $name]} {
+                set name [string range $name 2 end]
+                set name [string range $name 0 [string last . $name]-1]
+            }
+            lappend found $name
+        }
+    } finally {
+        close $fh
+        file delete $listing
+    }
+    if {$lines == 0} {
+        error "stress: ngspice's listing of $path holds no instance lines"
+    }
+    return $found
+}
+
+# Fails unless the MOS found by the reader are those that ngspice lists.
+proc stress::check_count {devices listed} {
+    set names {}
+    foreach device $devices { lappend names [lindex $device 0] }
+    set names [lsort $names]
+    set listed [lsort $listed]
+    if {$names eq $listed} {
+        return [llength $names]
+    }
+    set message "stress: ngspice lists [llength $listed] MOS, the stress figures cover [llength $names]"
+    set unseen {}
+    foreach name $listed {
+        if {$name ni $names} { lappend unseen $name }
+    }
+    set extra {}
+    foreach name $names {
+        if {$name ni $listed} { lappend extra $name }
+    }
+    if {[llength $unseen] > 0} {
+        append message "\n  listed only by ngspice: [lrange $unseen 0 4]"
+    }
+    if {[llength $extra] > 0} {
+        append message "\n  found only by the reader: [lrange $extra 0 4]"
+    }
+    error $message
+}
+
+# ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
 
@@ -194,30 +332,38 @@ proc stress::vector {node} {
     return "v($node)"
 }
 
-# Writes an ngspice script that loads the raw file and prints the largest
-# difference over time of every node pair that some MOS sees.
-proc stress::script {devices raw script_path} {
+# Every node pair that some MOS sees, each sorted.
+proc stress::pairs {devices} {
     set pairs [dict create]
     foreach device $devices {
         lassign $device name class d g s b
         foreach {x y} [list $d $g $d $s $d $b $g $s $g $b $s $b] {
             if {$x eq $y} continue
-            set key [lsort [list $x $y]]
-            dict set pairs $key 1
+            dict set pairs [lsort [list $x $y]] 1
         }
     }
+    return [dict keys $pairs]
+}
+
+# Writes an ngspice script that loads the raw file and prints the largest
+# difference over time of every node pair that some MOS sees. Each pair has
+# a vector of its own: a vector that cannot be formed then leaves its pair
+# unmeasured, where a shared one would repeat the previous pair's figure.
+proc stress::script {devices raw script_path} {
     set fh [open $script_path w]
     puts $fh "* node pair stress"
     puts $fh "rdummy dummy 0 1"
     puts $fh ".control"
+    puts $fh "set num_threads=1"
     puts $fh "load $raw"
     set index 0
     set order {}
-    foreach key [dict keys $pairs] {
+    foreach key [pairs $devices] {
         lassign $key x y
         incr index
-        puts $fh "let pair = abs([vector $x]-[vector $y])"
-        puts $fh "meas tran pair$index max pair"
+        puts $fh "let d$index = abs([vector $x]-[vector $y])"
+        puts $fh "meas tran pair$index max d$index"
+        puts $fh "unlet d$index"
         lappend order $key
     }
     puts $fh "quit 0"
@@ -235,16 +381,49 @@ proc stress::run {order script_path} {
     set result [dict create]
     foreach line [split $log \n] {
         if {[regexp {^pair(\d+)\s*=\s*(\S+)\s+at=\s*(\S+)} $line -> index value at]} {
+            if {![string is double -strict $value] || ![string is double -strict $at]} {
+                error "stress: ngspice printed '$line'"
+            }
             dict set result [lindex $order $index-1] [list $value $at]
         }
     }
     if {[dict size $result] != [llength $order]} {
-        error "stress: ngspice measured [dict size $result] of [llength $order] node pairs"
+        set missing {}
+        foreach key $order {
+            if {![dict exists $result $key]} { lappend missing "{$key}" }
+        }
+        error "stress: ngspice measured [dict size $result] of [llength $order] node pairs,\
+            not [join [lrange $missing 0 4] {, }]"
     }
     return $result
 }
 
-# Worst pair of each class: {value device pair time}.
+# Largest of several raw files: a dict from each pair to {value time raw}.
+proc stress::measure_raws {devices raws} {
+    set measured [dict create]
+    foreach raw $raws {
+        set script [file rootname $raw]_pairs.sp
+        set order [script $devices $raw $script]
+        dict for {key entry} [run $order $script] {
+            lassign $entry value at
+            if {![dict exists $measured $key] || $value > [lindex [dict get $measured $key] 0]} {
+                dict set measured $key [list $value $at [file tail $raw]]
+            }
+        }
+    }
+    return $measured
+}
+
+# Number of devices of a class.
+proc stress::count {devices class} {
+    set count 0
+    foreach device $devices {
+        if {[lindex $device 1] eq $class} { incr count }
+    }
+    return $count
+}
+
+# Worst pair of each class: {value device pair time ...}.
 proc stress::worst {devices measured class} {
     set entries {}
     foreach device $devices {
@@ -252,12 +431,78 @@ proc stress::worst {devices measured class} {
         if {$kind ne $class} continue
         foreach {x y label} [list $d $g dg $d $s ds $d $b db $g $s gs $g $b gb $s $b sb] {
             if {$x eq $y} continue
-            lassign [dict get $measured [lsort [list $x $y]]] value at
-            lappend entries [list $value $name $label $at]
+            set entry [dict get $measured [lsort [list $x $y]]]
+            lappend entries [list [lindex $entry 0] $name $label {*}[lrange $entry 1 end]]
         }
     }
     if {[llength $entries] == 0} {
         error "stress: no device of class $class"
     }
     return [measure::worst $entries max]
+}
+
+# ----------------------------------------------------------------------------
+# Report of a run folder
+# ----------------------------------------------------------------------------
+
+# Seconds of CPU of this process and of the children it has waited for.
+proc stress::cpu_seconds {} {
+    set fh [open /proc/self/stat]
+    set stat [read $fh]
+    close $fh
+    set fields [split [string trim [string range $stat [string last ) $stat]+2 end]]]
+    set ticks 0
+    foreach index {11 12 13 14} { incr ticks [lindex $fields $index] }
+    return [expr {$ticks / double([exec getconf CLK_TCK])}]
+}
+
+# Measures run.sp against every stress*.raw in dir, prints the figures of
+# each class and of each named group {name prefix ...}, and deletes the
+# raw files.
+proc stress::report {dir {groups {}}} {
+    variable labels
+    set start [cpu_seconds]
+    set raws [lsort -dictionary [glob -nocomplain -directory $dir stress*.raw]]
+    try {
+        if {[llength $raws] == 0} {
+            error "stress: no stress*.raw in $dir"
+        }
+        set netlist [file join $dir run.sp]
+        set devices [devices $netlist]
+        check_count $devices [listed_mos $netlist]
+        set measured [measure_raws $devices $raws]
+
+        dict for {class label} $labels {
+            if {[count $devices $class] == 0} {
+                puts "stress_$class: no $label device in this bench"
+                continue
+            }
+            lassign [worst $devices $measured $class] value device pair at raw
+            puts "stress_${class}_v = [format %.4g $value]"
+            puts "stress_${class}_worst: $device $pair at [format %.6g [expr {$at * 1e9}]] ns in $raw"
+        }
+
+        foreach {name prefix} $groups {
+            set own {}
+            foreach device $devices {
+                if {[string match $prefix.* [lindex $device 0]]} { lappend own $device }
+            }
+            if {[llength $own] == 0} {
+                error "stress: no device under $prefix for $name"
+            }
+            dict for {class label} $labels {
+                if {[count $own $class] == 0} continue
+                lassign [worst $own $measured $class] value device pair at raw
+                puts "stress_${class}_${name}_v = [format %.4g $value]"
+                puts "stress_${class}_${name}_worst: $device $pair at [format %.6g [expr {$at * 1e9}]] ns in $raw"
+            }
+        }
+
+        puts "stress_devices: [llength $devices] MOS ([count $devices lv] 1.8 V,\
+            [count $devices hv] g5v0d10v5) as listed by ngspice,\
+            [dict size $measured] node pairs, [llength $raws] raw files"
+        puts "stress_cpu: [format %.1f [expr {[cpu_seconds] - $start}]] s"
+    } finally {
+        foreach raw $raws { file delete $raw }
+    }
 }

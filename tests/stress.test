@@ -38,6 +38,71 @@ test flatten-4 {a netlist with no MOS fails} -setup {
     removeFile no_mos.sp
 } -returnCodes error -match glob -result {*holds no MOS*}
 
+test flatten-5 {an instance of an undefined subcircuit fails} -setup {
+    set path [makeFile "* case\nXM1 a b c d sky130_fd_pr__nfet_01v8 L=0.15 W=1\nx2 a b mystery\n.end\n" undefined.sp]
+} -body {
+    stress::devices $path
+} -cleanup {
+    removeFile undefined.sp
+} -returnCodes error -match glob -result {*x2 is an instance of mystery, which is neither*}
+
+test flatten-6 {kit cells are expanded, kit passives skipped, model files not read} -setup {
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set path [makeFile [join [list "* case" \
+        ".include /nowhere/libs.tech/models.spice" \
+        ".include $library" \
+        "x1 clk d rst 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1" \
+        "xc1 q 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10" \
+        "xr1 q d 0 sky130_fd_pr__res_xhigh_po_1p41 L=10" ".end"] \n] kit_cell.sp]
+} -body {
+    set devices [stress::devices $path]
+    list [llength $devices] [lsort -unique [lmap device $devices {lindex $device 1}]] \
+        [lsearch -inline -index 0 $devices x1.x7]
+} -cleanup {
+    removeFile kit_cell.sp
+} -result {28 lv {x1.x7 lv x1.a_448_47# x1.a_27_47# x1.a_543_47# 0}}
+
+test flatten-7 {a kit device of no class fails} -setup {
+    set path [makeFile "* case\nx1 a b c sky130_fd_pr__special_nfet_pass\n.end\n" no_class.sp]
+} -body {
+    stress::devices $path
+} -cleanup {
+    removeFile no_class.sp
+} -returnCodes error -match glob -result {*special_nfet_pass has no stress class*}
+
+# ----------------------------------------------------------------------------
+# MOS count against the ngspice listing
+# ----------------------------------------------------------------------------
+
+test count-1 {an M line that the reader misses fails the count} -body {
+    set path [file join $cases stress_count.sp]
+    stress::check_count [stress::devices $path] [stress::listed_mos $path]
+} -cleanup {
+    file delete [file join $cases stress_count_listing.sp]
+} -returnCodes error -match glob -result {*ngspice lists 2 MOS, the stress figures cover 1*only by ngspice: m9*}
+
+test count-2 {the same netlist without it passes} -setup {
+    set fh [open [file join $cases stress_count.sp]]
+    set text [read $fh]
+    close $fh
+    regsub -line {^m9 .*$} $text {} text
+    set path [makeFile $text counted.sp]
+} -body {
+    stress::check_count [stress::devices $path] [stress::listed_mos $path]
+} -cleanup {
+    removeFile counted.sp
+    file delete [file join [temporaryDirectory] counted_listing.sp]
+} -result 1
+
+test count-3 {a netlist that ngspice cannot read fails} -setup {
+    set path [makeFile "* case\nx1 a b 0 0 sky130_fd_pr__nfet_01v8\n.end\n" unread.sp]
+} -body {
+    stress::listed_mos $path
+} -cleanup {
+    removeFile unread.sp
+    file delete [file join [temporaryDirectory] unread_listing.sp]
+} -returnCodes error -match glob -result {*ngspice could not list*}
+
 # ----------------------------------------------------------------------------
 # Largest difference over time
 # ----------------------------------------------------------------------------
@@ -67,12 +132,85 @@ test measure-2 {a missing raw file fails} -body {
     stress::run $order [file join $work stress2.sp]
 } -returnCodes error -match glob -result {*measured 0 of 6 node pairs*}
 
+test measure-3 {a pair that cannot be formed fails and repeats no figure} -body {
+    set devices {{m1 hv a b c 0} {m2 hv a nowhere c 0}}
+    set order [stress::script $devices [file join $work stress_wave.raw] [file join $work stress3.sp]]
+    stress::run $order [file join $work stress3.sp]
+} -returnCodes error -match glob -result {*measured 6 of 9 node pairs, not {a nowhere}, {c nowhere}, {0 nowhere}}
+
 test worst-1 {the worst class device wins in either order} -body {
     set measured [dict create {a b} {2.0 1e-6} {b c} {3.0 2e-6} {a c} {1.0 3e-6}]
     set first  {{m1 hv a b b b} {m2 hv b c c c}}
     set second {{m2 hv b c c c} {m1 hv a b b b}}
     list [lindex [stress::worst $first $measured hv] 1] [lindex [stress::worst $second $measured hv] 1]
 } -result {m2 m2}
+
+# ----------------------------------------------------------------------------
+# Report of a run folder
+# ----------------------------------------------------------------------------
+
+proc run_folder {name netlist} {
+    set dir [file join [temporaryDirectory] $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $::cases $netlist] [file join $dir run.sp]
+    return $dir
+}
+
+set runs [run_folder stress_runs stress_run.sp]
+set here [pwd]
+cd $runs
+catch {exec ngspice -b run.sp 2>@1}
+cd $here
+file copy [file join $runs stress.raw] [file join $runs stress2.raw] $work
+
+test report-1 {the worst of each class over two raw files, raw files deleted} -body {
+    stress::report $runs
+    lsort [glob -nocomplain -directory $runs *.raw]
+} -match glob -output {stress_lv_v = 2
+stress_lv_worst: x1 ds at 1500 ns in stress2.raw
+stress_hv_v = 4
+stress_hv_worst: x2 ds at 1000 ns in stress.raw
+stress_devices: 2 MOS (1 1.8 V, 1 g5v0d10v5) as listed by ngspice, 5 node pairs, 2 raw files
+stress_cpu: * s
+} -result {}
+
+test report-2 {a class with no device prints no figure} -setup {
+    set dir [run_folder stress_lv_only stress_count.sp]
+    set fh [open [file join $dir run.sp]]
+    set text [read $fh]
+    close $fh
+    regsub -line {^m9 .*$} $text {} text
+    set fh [open [file join $dir run.sp] w]
+    puts -nonewline $fh $text
+    close $fh
+    file copy [file join $work stress.raw] $dir
+} -body {
+    stress::report $dir
+} -match glob -output {stress_lv_v = 1.5
+stress_lv_worst: x1 ds at 1000 ns in stress.raw
+stress_hv: no g5v0d10v5 device in this bench
+*}
+
+test report-3 {a run folder without raw files fails} -setup {
+    set dir [run_folder stress_no_raw stress_run.sp]
+} -body {
+    stress::report $dir
+} -returnCodes error -match glob -result {*no stress*.raw in*}
+
+test report-4 {a garbled raw file fails} -setup {
+    set dir [run_folder stress_garbled stress_run.sp]
+    file copy [file join $work stress.raw] $dir
+    set fh [open [file join $dir stress2.raw] w]
+    puts $fh "Title: garbled\nValues:\n0 1 2"
+    close $fh
+} -body {
+    stress::report $dir
+} -returnCodes error -match glob -result {*measured 0 of 5 node pairs*}
+
+foreach name {stress_runs stress_lv_only stress_no_raw stress_garbled} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
 
 file delete -force $work
 cleanupTests
