@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CORNER  ?= tt
 
 REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
-                     'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)'
+                     'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)'
 
 .PHONY: all netlist rtl synth stress test sim signoff clean
 

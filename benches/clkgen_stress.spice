@@ -1,28 +1,37 @@
 * truboost clock generator stress testbench
 * ----------------------------------------------------------------------------
-* clkgen_stress.spice  clkgen driving the pump, EN and TM_SHIFT edges
+* clkgen_stress.spice  clock generator, comparator, counter and pump
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/pump.spice
+.include $ROOT/build/synth/startup_counter.spice
 
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* CLK is high from 10.5 to 20 ns of every 20 ns period. EN and TM_SHIFT
-* change 3 ns into a half period, except the EN fall at 1200 ns, which meets
-* the CLK falling edge as the rail's disable does.
+* CLK rises at 10 + 20k ns and falls at 20 + 20k ns. EN and TM_SHIFT edges
+* come 0.2 ns after a rising edge, 0.5 ns before a falling edge, 3 ns into
+* a half period, or on the falling edge (EN at 1400 ns), as the rail's
+* disable does. The first window counts up to the HOLD at about 410 ns, and
+* the code is then shifted out with EN high (t_rd1) and with EN low (t_rd2),
+* each request held for eight cycles as the tester does.
 
 .param t_edge  = 0.5n
 
-.param t_en1r  = 113n
-.param t_en1f  = 413n
-.param t_en2r  = 523n
-.param t_en2f  = 823n
-.param t_en3r  = 903n
-.param t_en3f  = 1200n
-.param t_tm1r  = 1313n
-.param t_tm1f  = 1423n
-.param t_tm2r  = 1523n
+.param t_rst1r = 63n
+.param t_en1r  = 230.2n
+.param t_rd1   = 510.2n
+.param t_en1f  = 739.5n
+.param t_rd2   = 810.2n
+.param t_rst2f = 1003n
+.param t_rst2r = 1043n
+.param t_en2r  = 1079.5n
+.param t_en2f  = 1190.2n
+.param t_en3r  = 1263n
+.param t_en3f  = 1400n
+.param t_tm1r  = 1439.5n
+.param t_tm1f  = 1530.2n
+.param t_tm2r  = 1563n
 .param t_tm2f  = 1613n
 .param t_en4r  = 1703n
 .param t_tm3r  = 1813n
@@ -32,6 +41,7 @@
 .param t_tm4r  = 2213n
 .param t_en5f  = 2323n
 .param t_tm4f  = 2413n
+.param t_read  = 160n
 .param t_stop  = 2500n
 .param i_load  = 50u
 
@@ -44,6 +54,11 @@ vdd   vdd  0  {vdd}
 vclk  clk_src  0  pulse(0 {vdd} 10n {t_edge} {t_edge} 9.5n 20n)
 rclk  clk_src  clk  500
 
+vrst  rst_src  0  pwl(0 0
++     {t_rst1r} 0 {t_rst1r+t_edge} {vdd}
++     {t_rst2f} {vdd} {t_rst2f+t_edge} 0 {t_rst2r} 0 {t_rst2r+t_edge} {vdd})
+rrst  rst_src  rst_n  500
+
 ven   en_src  0  pwl(0 0
 +     {t_en1r} 0 {t_en1r+t_edge} {vdd} {t_en1f} {vdd} {t_en1f+t_edge} 0
 +     {t_en2r} 0 {t_en2r+t_edge} {vdd} {t_en2f} {vdd} {t_en2f+t_edge} 0
@@ -53,30 +68,41 @@ ven   en_src  0  pwl(0 0
 ren   en_src  en  500
 
 vtm   tm_src  0  pwl(0 0
++     {t_rd1} 0 {t_rd1+t_edge} {vdd} {t_rd1+t_read} {vdd} {t_rd1+t_read+t_edge} 0
++     {t_rd2} 0 {t_rd2+t_edge} {vdd} {t_rd2+t_read} {vdd} {t_rd2+t_read+t_edge} 0
 +     {t_tm1r} 0 {t_tm1r+t_edge} {vdd} {t_tm1f} {vdd} {t_tm1f+t_edge} 0
 +     {t_tm2r} 0 {t_tm2r+t_edge} {vdd} {t_tm2f} {vdd} {t_tm2f+t_edge} 0
 +     {t_tm3r} 0 {t_tm3r+t_edge} {vdd} {t_tm3f} {vdd} {t_tm3f+t_edge} 0
 +     {t_tm4r} 0 {t_tm4r+t_edge} {vdd} {t_tm4f} {vdd} {t_tm4f+t_edge} 0)
 rtm   tm_src  tm_shift  500
 
+vref  vref_src  0  0.9
+rref  vref_src  vref  10k
+
 * The tap steps 20 mV either side of the reference, so RUN toggles. Its
 * 1.3 pF stands for the divider, which matches the reference capacitor.
 vtap  tap_src  0  pulse(0.88 0.92 150n 1n 1n 60n 250n)
 rtap  tap_src  tap  10k
 ctap  tap  0  1.3p
-vinn  inn_src  0  0.9
-rinn  inn_src  inn  10k
 
 * ----------------------------------------------------------------------------
-* Clock generator and its loads
+* Logic rail, clock generator, comparator, counter and pump
 * ----------------------------------------------------------------------------
 
-xgen   clk en tm_shift run ph1 ph2 clkc lclk vdd 0  clkgen
-xcmp   tap inn clkc en hold run vdd 0               strongarm
-xpump  ph1 ph2 v1 vout vdd 0                        pump
+xldo   vdd vref en vddl 0  ldo
 
-cclkc  clkc  0  15f
-clclk  lclk  0  30f
+xgen   clk en rst_n tm_shift run ph1 ph2 clkc lclk en_l rst_l tm_l vddl 0  clkgen
+xcmp   tap vref clkc en_l hold run vddl 0                                 strongarm
+xcount lclk rst_l en_l hold tm_l tm_sdo vddl 0                            startup_counter
+xpump  ph1 ph2 v1 vout vdd 0                                              pump
+
+cclkc   clkc    0  15f
+clclk   lclk    0  20f
+cen_l   en_l    0  30f
+
+* TM_SDO carries its route only, because the counter has no output buffer
+* for the tester's 5 pF yet.
+cw_sdo  tm_sdo  0  20f
 
 * ----------------------------------------------------------------------------
 * Rail load
@@ -99,7 +125,7 @@ bload  vout  0  i = {i_load} * min(1, max(v(vout), 0) / 0.2)
 set num_threads=1
 set wr_singlescale
 tran 0.02n 2500n 0 0.1n
-wrdata clkgen_stress.txt v(clk) v(en) v(tm_shift) v(run) v(lclk) v(clkc) v(ph1) v(ph2) i(vdd) v(vout) v(xpump.ck1a) v(xpump.ck1b) v(xpump.ck2a) v(xpump.ck2b)
+wrdata clkgen_stress.txt v(clk) v(en) v(tm_shift) v(run) v(lclk) v(clkc) v(ph1) v(ph2) i(vdd) v(vout) v(xpump.ck1a) v(xpump.ck1b) v(xpump.ck2a) v(xpump.ck2b) v(vddl) v(hold) v(tm_l) v(tm_sdo) v(rst_n) v(en_l) v(xcount.code_0) v(xcount.code_1) v(xcount.code_2) v(xcount.code_3) v(xcount.code_4) v(xcount.code_5) v(xcount.code_6)
 write clkgen_stress.raw
 .endc
 

@@ -2,9 +2,10 @@
 * ----------------------------------------------------------------------------
 * counter_current.spice  supply current of the synthesised start-up counter
 * ----------------------------------------------------------------------------
-* d_cosim draws nothing from VDD, so the regulation bench leaves the running
-* counter out of idd_ua and efficiency_pct. This bench runs the synthesised
-* counter as sky130_fd_sc_hd transistors from its own supply at 50 MHz: it
+* d_cosim draws nothing from its rail, so the regulation bench leaves the
+* running counter out of idd_ua and efficiency_pct. This bench runs the
+* synthesised counter as sky130_fd_sc_hd transistors from its own supply at
+* the logic rail's set value, at 50 MHz: it
 * counts from enable to the first HOLD, then stays stopped while LCLK runs
 * and HOLD toggles as it does in regulation.
 
@@ -18,16 +19,18 @@
 * toggles with a period of 400 ns, a run/hold period of the rail at 50 uA.
 * Inputs change 2 ns after a rising edge, as the comparator's outputs do.
 
-vdd   vdd  0  {vdd}
+.param vddl = 1.6
 
-vclk  clk  0  pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
-vrst  rst_n  0  pwl(0 0 100n 0 100.1n {vdd})
-ven   en     0  pwl(0 0 212n 0 212.1n {vdd})
-vhold hold_src  0  pulse(0 {vdd} 812n 0.1n 0.1n 199.9n 400n)
+vddl  vddl  0  {vddl}
+
+vclk  clk  0  pulse(0 {vddl} 10n 0.1n 0.1n 9.9n 20n)
+vrst  rst_n  0  pwl(0 0 100n 0 100.1n {vddl})
+ven   en     0  pwl(0 0 212n 0 212.1n {vddl})
+vhold hold_src  0  pulse(0 {vddl} 812n 0.1n 0.1n 199.9n 400n)
 rhold hold_src  hold  1k
 vtm   tm_shift  0  0
 
-xcells  clk rst_n en hold tm_shift tm_sdo vdd 0  startup_counter
+xcells  clk rst_n en hold tm_shift tm_sdo vddl 0  startup_counter
 ctm   tm_sdo  0  5f
 
 * ----------------------------------------------------------------------------
@@ -39,8 +42,8 @@ ctm   tm_sdo  0  5f
 .control
 set num_threads=1
 tran 0.1n 1.82u
-meas tran i_count avg i(vdd) from=400n to=800n
-meas tran i_stop  avg i(vdd) from=1012n to=1812n
+meas tran i_count avg i(vddl) from=400n to=800n
+meas tran i_stop  avg i(vddl) from=1012n to=1812n
 let counter_count_ua = -i_count * 1e6
 let counter_stop_ua  = -i_stop * 1e6
 echo "counter_count_ua = $&counter_count_ua"

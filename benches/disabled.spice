@@ -7,12 +7,13 @@
 .include $ROOT/spice/truboost.spice
 
 * Counter as cells
-* d_cosim draws nothing from VDD, so in this bench the counter is its
-* synthesised sky130_fd_sc_hd cells on the real pins, in place of the
-* d_cosim wrapper of the same name, and its leakage is drawn from VDD.
+* d_cosim draws nothing from its rail, so in this bench the counter is its
+* synthesised sky130_fd_sc_hd cells on the real pins and on VDDL, in place
+* of the d_cosim wrapper of the same name, and its leakage is drawn from VDD
+* through the logic rail.
 .include $ROOT/build/synth/startup_counter.spice
-.subckt startup_counter_cosim LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDD VSS
-xcells  LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDD VSS  startup_counter
+.subckt startup_counter_cosim LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDDL VSS
+xcells  LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDDL VSS  startup_counter
 .ends startup_counter_cosim
 
 * ----------------------------------------------------------------------------

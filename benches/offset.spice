@@ -3,7 +3,9 @@ offset  StrongARM threshold on the divider tap
 * offset.spice  comparator threshold through the real tap network
 * ----------------------------------------------------------------------------
 
-.csparam vsup={vdd}
+* clkgen and the comparator run from the logic rail at its set value.
+.param vddl = 1.6
+.csparam vsup={vddl}
 
 * ----------------------------------------------------------------------------
 * Ramp settings
@@ -19,8 +21,8 @@ offset  StrongARM threshold on the divider tap
 * Supplies and inputs
 * ----------------------------------------------------------------------------
 
-vdd_clk  vdd_clk  0 {vdd}
-vdd_cmp  vdd_cmp  0 {vdd}
+vdd_clk  vdd_clk  0 {vddl}
+vdd_cmp  vdd_cmp  0 {vddl}
 vdd_div  vdd_div  0 {vdd}
 
 vclk  clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
@@ -44,8 +46,8 @@ vout  vout 0 pwl(0 {vlo} {tstart} {vlo} {tstart+tramp} {vhi}
 * ----------------------------------------------------------------------------
 
 xdiv  vout tap en vdd_div 0 divider
-xclk  clk en tm_shift run ph1 ph2 clkc lclk vdd_clk 0 clkgen
-xcmp  tap inn clkc en hold run vdd_cmp 0 strongarm
+xclk  clk en en tm_shift run ph1 ph2 clkc lclk en_l rst_l tm_l vdd_clk 0 clkgen
+xcmp  tap inn clkc en_l hold run vdd_cmp 0 strongarm
 
 * Loads as at the top level
 cph1     ph1   0  20f
@@ -57,6 +59,7 @@ cw_hold  hold  0  10f
 cw_run   run   0  10f
 cw_lclk  lclk  0  20f
 cw_vref  inn   0  15f
+cw_en_l  en_l  0  30f
 
 .control
 set num_threads=1

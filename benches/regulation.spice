@@ -80,15 +80,15 @@ ctester  tm_sdo  0  5p
 cload    vout    0  100p
 
 * Running counter
-* d_cosim draws nothing from VDD, so the counter's running current is drawn
-* here as its switched capacitance at 50 MHz while EN is high. The
-* counter_current bench gave 5.70 uA at tt, 4.85 uA at ss_cold and 6.93 uA
-* at ff_hot for the stopped counter with LCLK running, 63, 60 and 70 fF at
-* each VDD; the largest is taken at every corner. The ramp over the middle
-* 40% of the EN swing keeps the source smooth.
+* d_cosim draws nothing from the logic rail, so the counter's running
+* current is drawn here from VDDL as its switched capacitance at 50 MHz
+* while EN is high. The counter_current bench gave 5.03 uA at tt, 4.78 uA
+* at ss_cold and 5.39 uA at ff_hot for the stopped counter with LCLK
+* running on 1.6 V, 63, 60 and 67 fF; the largest is taken at every corner.
+* The ramp over the middle 40% of the EN swing keeps the source smooth.
 
-.param c_counter = 70f
-bcounter  vdd  0  i = {c_counter * vdd * 50e6}
+.param c_counter = 67f
+bcounter  xdut.vddl  0  i = {c_counter * 50e6} * v(xdut.vddl)
 +         * min(1, max(0, (v(en) - 0.3 * {vdd}) / (0.4 * {vdd})))
 
 * ----------------------------------------------------------------------------
@@ -124,7 +124,7 @@ set wr_singlescale
 * fell from 10.9 to 8.7 CPU minutes (runs of 2026-12-24).
 tran 0.1n 21.3u 0 1n uic
 rusage time
-wrdata regulation.txt v(vout) v(xdut.hold) i(vdd) v(en) v(clk) v(tm_shift) v(tm_sdo) v(xdut.v1) v(load_on)
+wrdata regulation.txt v(vout) v(xdut.hold) i(vdd) v(en) v(clk) v(tm_shift) v(tm_sdo) v(xdut.v1) v(load_on) v(xdut.vddl)
 write regulation.raw
 .endc
 

@@ -210,7 +210,9 @@ the same day on the first cut.
        first gate while CLK is high, so the code is read one bit early.
      - medium
      - The gate enable is held by a latch that is transparent only while
-       CLK is low.
+       CLK is low, and the counter takes the request from a second latch
+       (TM_L) that is open only while the gated clock is low, so the first
+       shift comes one cycle after the launching edge with EN high or low.
      - The regulation bench reads its first code with EN low and TM_SHIFT
        launched 0.2 ns after a CLK rising edge. That read gave 48 at tt,
        77 at ss_cold and 39 at ff_hot, close to the reads with EN high in
@@ -232,14 +234,19 @@ the same day on the first cut.
        2.79 uA at ff_hot with the cells included; the running counter drew
        5.70, 4.85 and 6.93 uA at tt, ss_cold and ff_hot (counter_current
        bench, schematic, runs of 2026-12-24), and 6.3 uA of it is in the
-       270.0 uA of idd_ua at tt.
+       270.0 uA of idd_ua at tt. On VDDL at 1.6 V the stopped counter
+       drew 5.03, 4.78 and 5.39 uA (counter_current bench, runs of
+       2026-12-24), so the regulation bench now draws 67 fF switched at
+       50 MHz from VDDL.
    * - 15
      - A chain of the kit's inverters at ff, 125 C and 1.98 V peaks at
        2.07 V by gate-drain feedthrough, so no switching 1.8 V gate on VDD
        holds stress_lv at ff_hot; the first cut gave 2.344 V.
      - stop
-     - The bottom-plate drivers are g5v0d10v5 on VDD. The 1.8 V logic
-       moves to a regulated rail below VDD, which is not built yet.
+     - The bottom-plate drivers are g5v0d10v5 on VDD. clkgen, the
+       comparator and the counter run from the logic rail VDDL below VDD,
+       and the pins that swing to VDD meet only g5v0d10v5 gates. The
+       regulator leaf that makes VDDL is not built yet.
      - stress_lv_v of every bench with transistors at every corner. Every
        device of clkdrv and the doubler is now g5v0d10v5, so the pump no
        longer adds to stress_lv. stress_lv_v of the regulation bench is

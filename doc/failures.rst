@@ -276,3 +276,65 @@ which keeps 40% above the 80 uA needed at ss_cold and the four flying
 capacitors inside the 15,000 um2 of MIM planned (13,900 um2), while the
 ripple at ff_hot with capacitors high rises with the capacitor (131 mV at
 50 uA, regulation bench, schematic, CI sign-off run of commit 237f773).
+
+26. Delay cells on the shift request
+------------------------------------
+
+Two sky130_fd_sc_hd__dlygate4sd3_1 cells on VDD held TM_SHIFT back past the
+CLK edge that launches it. Their internal long-channel node reached 2.14 V
+across a device at tt and 2.34 V at ff_hot (regulation bench), and a delay
+leaves the counter's setup time to the corner. The cells were removed.
+clkgen now latches the request into TM_L while the gated clock is low, so
+TM_L changes only in the CLK-low half and the counter samples it at the next
+LCLK rising edge with about half a cycle of setup and hold.
+
+27. Gate-enable stack node below VSS
+------------------------------------
+
+The first gate-enable NAND of the VDDL clkgen had en_b at the output end,
+then tm_b and q_b. With EN high and q set, both lower devices were off, so
+the falling tm_b coupled the floating stack node to -0.46 V and put 2.05 V
+across XM14 (clkgen_stress bench, tt). tm_b, which switches while the stack
+is held off, is now at the output end, where its node precharges to VDDL less
+a threshold, and both stack nodes carry a 2 um MIM capacitor.
+
+28. Shift-out bit lost on a tester load
+---------------------------------------
+
+With the counter's cells driving 5 pF on TM_SDO straight from the dfrtp_1
+that holds code[7], the output rose only to 0.35 V within a cycle, so the
+rotation fed a 0 back into code[0] and the code read 0 with EN high
+(clkgen_stress bench, tt). The synthesised counter has no output buffer on
+TM_SDO. The bench now loads TM_SDO with 20 fF of route, and the tester load
+needs a pad buffer, which is on the pending list.
+
+29. Comparator output node lifted above its rail at precharge
+-------------------------------------------------------------
+
+At the start of each precharge the losing output node and both x nodes rise
+from 0 V to the rail, and through the gate-drain capacitance of the
+cross-coupled pair they lifted the winning output node, which only the
+0.5 um precharge device held, above the rail. On VDD the node rose 0.36 V
+above the rail at ff_hot, and on VDDL it still rose 0.15 V above it at tt
+(clkgen_stress bench). A 0.42 um PMOS gated by clk_i now joins the two
+output nodes during precharge, so the rising loser pulls the winner down
+instead. Both output nodes then stay within 0.06 V of VDDL at tt and
+ff_hot (same bench).
+
+30. Clock-gate latch input racing the first gate
+------------------------------------------------
+
+With an 8 fF MIM capacitor on ungate, the enable reached the set input of
+the clock-gate latch only 0.13 ns after ck rose at ss_cold, when EN rose with
+CLK high (clkgen_stress bench). A closer race would set q while ck is high
+and cut the first gated pulse short. The capacitor is now 18 fF, and set
+trails ck by 0.76, 0.93 and 1.22 ns at ss_cold, tt and ff_hot (same bench).
+
+31. Gated-clock stack node below VSS
+------------------------------------
+
+In the NAND of ck and q, q turns off after the last ck edge of a window, so
+the stack node between the two devices floated and was coupled below VSS.
+XM53 saw 1.94 V at tt in the regulation bench with the stand-in regulator,
+0.34 V more than VDDL. A 2 um MIM capacitor now holds that node, as on the
+other stack nodes.

@@ -51,7 +51,8 @@ module startup_counter #(
 
     // Count, hold and rotate
     // The code is kept across EN low; each shift rotates it, so eight shifts
-    // leave it as it was.
+    // leave it as it was. tm_shift comes from a latch in clkgen that is open
+    // only while the clock is low, so it is stable at every rising edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code <= 8'd0;

@@ -321,8 +321,10 @@ proc measure::startup_time {time vout enable_at band_low {to inf}} {
 }
 
 # Reads the code shifted out MSB first: a bit at each clock falling edge
-# from the first one after the shift request rises, eight in all.
-proc measure::read_code {time sdo clock shift vdd {from -inf} {to inf}} {
+# from the first one after the shift request rises, eight in all. The
+# clock and the request swing to vdd; sdo swings to the rail waveform when
+# one is given, else to vdd.
+proc measure::read_code {time sdo clock shift vdd {from -inf} {to inf} {rail {}}} {
     set half [expr {0.5 * $vdd}]
     set start [first_crossing $time $shift $half rise $from $to]
     set edges [crossings $time $clock $half fall $start $to]
@@ -332,9 +334,10 @@ proc measure::read_code {time sdo clock shift vdd {from -inf} {to inf}} {
     set code 0
     foreach at [lrange $edges 0 7] {
         set level [value_at $time $sdo $at]
-        if {$level > 0.8 * $vdd} {
+        set high [expr {[llength $rail] > 0 ? [value_at $time $rail $at] : $vdd}]
+        if {$level > 0.8 * $high} {
             set bit 1
-        } elseif {$level < 0.2 * $vdd} {
+        } elseif {$level < 0.2 * $high} {
             set bit 0
         } else {
             error "measure: TM_SDO is $level V at $at, neither 0 nor 1"

@@ -41,11 +41,11 @@ set settle    0.5e-6
 
 if {[catch {
     set wave [measure::read_table [file join $dir regulation.txt] \
-        {vout hold idd en clk tm_shift tm_sdo v1 load_on}]
+        {vout hold idd en clk tm_shift tm_sdo v1 load_on vddl}]
 } message]} {
     fail $message
 }
-foreach name {time vout hold idd en clk tm_shift tm_sdo v1 load_on} {
+foreach name {time vout hold idd en clk tm_shift tm_sdo v1 load_on vddl} {
     set $name [dict get $wave $name]
 }
 # ngspice reports the source current flowing into its positive node
@@ -131,12 +131,13 @@ if {[catch {
     # ------------------------------------------------------------------------
     # Tester codes
     # ------------------------------------------------------------------------
-    # The first code is read with EN low, the second with EN high.
+    # The first code is read with EN low, the second with EN high. TM_SDO
+    # swings to VDDL and is read against it.
 
     set reads [list [list $t_dis1 [lindex $enables 1]] [list [lindex $crossings 1] $t_dis2]]
     foreach read $reads enable_at $enables crossing_at $crossings {
         lassign $read from to
-        set code [measure::read_code $time $tm_sdo $clk $tm_shift $vdd $from $to]
+        set code [measure::read_code $time $tm_sdo $clk $tm_shift $vdd $from $to $vddl]
         figure code $code %d
         figure code_error_cycles [measure::code_error $code $enable_at $crossing_at $period]
     }

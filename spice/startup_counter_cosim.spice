@@ -5,15 +5,20 @@
 *   .model counter_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/startup_counter.vvp"]
 * because only the deck itself knows the project's root.
 
-.subckt startup_counter_cosim LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDD VSS
+* Logic rail level
+* The bridges cannot follow the VDDL port, so they take its set value. A
+* deck can override it.
+.param vddl = 1.6
+
+.subckt startup_counter_cosim LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDDL VSS
 
 * Bridges
-* Thresholds at mid-supply; 10 ps bridge delays stand for the cells' own,
+* Thresholds at mid-rail; 10 ps bridge delays stand for the cells' own,
 * which the Liberty of sky130_fd_sc_hd puts near 0.3 ns, so timing margins
 * in the bench are looser than in silicon.
-.model counter_adc adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd}
+.model counter_adc adc_bridge (in_low={0.5*vddl} in_high={0.5*vddl}
 +                              rise_delay=10p fall_delay=10p)
-.model counter_dac dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd}
+.model counter_dac dac_bridge (out_low=0 out_high={vddl} out_undef={0.5*vddl}
 +                              t_rise=200p t_fall=200p)
 
 aadc   [LCLK RST_N EN HOLD TM_SHIFT] [d_clk d_rst_n d_en d_hold d_tm_shift] counter_adc

@@ -7,40 +7,41 @@
 .subckt truboost VDD VSS CLK VREF EN RST_N TM_SHIFT TM_SDO VOUT
 
 * ----------------------------------------------------------------------------
+* Logic rail
+* ----------------------------------------------------------------------------
+
+xldo     VDD VREF EN VDDL VSS  ldo
+
+* ----------------------------------------------------------------------------
 * Clocks and regulation loop
 * ----------------------------------------------------------------------------
 
-xclkgen  CLK EN TM_SHIFT RUN PH1 PH2 CLKC LCLK VDD VSS  clkgen
-xcmp     TAP VREF CLKC EN HOLD RUN VDD VSS              strongarm
-xdiv     VOUT TAP EN VDD VSS                            divider
+*        CLK EN RST_N TM_SHIFT RUN PH1 PH2 CLKC LCLK EN_L RST_L TM_L VDDL VSS
+xclkgen  CLK EN RST_N TM_SHIFT RUN PH1 PH2 CLKC LCLK EN_L RST_L TM_L VDDL VSS  clkgen
+xcmp     TAP VREF CLKC EN_L HOLD RUN VDDL VSS                                  strongarm
+xdiv     VOUT TAP EN_L VDD VSS                                                 divider
 
 * ----------------------------------------------------------------------------
 * Pump and discharge
 * ----------------------------------------------------------------------------
 
 xpump    PH1 PH2 V1 VOUT VDD VSS                        pump
-xdis     VOUT V1 EN VDD VSS                             discharge
+xdis     VOUT V1 EN_L VDD VSS                           discharge
 
 * ----------------------------------------------------------------------------
 * Start-up counter
 * ----------------------------------------------------------------------------
 
-xcount   LCLK RST_N EN HOLD TM_SHIFT_D TM_SDO VDD VSS   startup_counter_cosim
-
-* Shift request hold delay
-* The tester launches TM_SHIFT just after a CLK rising edge, while LCLK
-* follows CLK through the clock gate, so the counter would take the request
-* at the launching edge. Two delay cells hold it back past that edge.
-xtmdly1  TM_SHIFT   VSS VSS VDD VDD TM_SHIFT_H  sky130_fd_sc_hd__dlygate4sd3_1
-xtmdly2  TM_SHIFT_H VSS VSS VDD VDD TM_SHIFT_D  sky130_fd_sc_hd__dlygate4sd3_1
+xcount   LCLK RST_L EN_L HOLD TM_L TM_SDO VDDL VSS  startup_counter_cosim
 
 * Counter pin loads
 * The bridges load nothing, so the clock, hold and test inputs of the
 * sky130_fd_sc_hd flip-flops they stand for are added here.
-cin_lclk  LCLK     VSS  12f
-cin_hold  HOLD     VSS  4f
-cin_en    EN       VSS  4f
-cin_tm    TM_SHIFT_D VSS  4f
+cin_lclk  LCLK   VSS  12f
+cin_hold  HOLD   VSS  4f
+cin_en    EN_L   VSS  4f
+cin_rst   RST_L  VSS  4f
+cin_tm    TM_L   VSS  4f
 
 * ----------------------------------------------------------------------------
 * Estimated wiring
@@ -50,7 +51,9 @@ cw_clkc   CLKC   VSS  15f
 cw_hold   HOLD   VSS  10f
 cw_run    RUN    VSS  10f
 cw_lclk   LCLK   VSS  20f
-cw_en     EN     VSS  30f
+cw_en     EN     VSS  10f
+cw_en_l   EN_L   VSS  30f
+cw_vddl   VDDL   VSS  50f
 cw_vref   VREF   VSS  15f
 cw_vout   VOUT   VSS  60f
 cw_v1     V1     VSS  40f

@@ -144,6 +144,20 @@ test code-4 {a readout with too few edges fails} -body {
         [dict get $wave clock] [dict get $wave shift] 1.8 0 200e-9
 } -returnCodes error -match glob -result {*only 6 clock edges*}
 
+test code-5 {a readout on a 1.4 V rail is read against that rail} -body {
+    set wave [load_case readout.txt {clock shift sdo}]
+    set low {}
+    set rail {}
+    foreach value [dict get $wave sdo] {
+        lappend low [expr {$value * 1.4 / 1.8}]
+        lappend rail 1.4
+    }
+    list [measure::read_code [dict get $wave time] $low \
+              [dict get $wave clock] [dict get $wave shift] 1.8 -inf inf $rail] \
+         [catch {measure::read_code [dict get $wave time] $low \
+              [dict get $wave clock] [dict get $wave shift] 1.8}]
+} -result {150 1}
+
 # ----------------------------------------------------------------------------
 # Worst of several
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ P = dict(
     in_w=8.0, in_l=0.5, in_nf=4,
     tail_w=4.0, tail_nf=2,
     xn_w=2.0, xn_l=0.3, xp_w=2.0, xp_l=0.3,
-    pre_w=0.5, prex_w=0.42, ck_wn=1.0, ck_wp=0.84, xcap_w=1.0, xcap_l=0.5,
+    pre_w=0.5, prex_w=0.42, eq_w=0.42, ck_wn=1.0, ck_wp=0.84, xcap_w=1.0, xcap_l=0.5,
     sr_wn=1.0, sr_wp=1.0, buf_wn=1.0, buf_wp=0.42,
     mim=25.5,
 )
@@ -21,7 +21,7 @@ for a in sys.argv[2:]:
     P[k] = type(P[k])(v)
 
 s = Sheet()
-g = Logic(s)
+g = Logic(s, vdd="VDDL")
 
 s.text("-" * 60, 0, -1040, 0.5)
 s.text("strongarm.sch  clocked comparator with SR latch", 0, -1010, 0.5)
@@ -32,7 +32,7 @@ s.text("Logic devices are NMOS L=0.15 and PMOS L=0.25, because pfet_01v8 at L=0.
 
 for i, (kind, net) in enumerate([("ipin", "INP"), ("ipin", "INN"), ("ipin", "CLK"), ("ipin", "EN"),
                                  ("opin", "HOLD"), ("opin", "RUN"),
-                                 ("iopin", "VDD"), ("iopin", "VSS")]):
+                                 ("iopin", "VDDL"), ("iopin", "VSS")]):
     s.pin(kind, net, -200, -800 + 40 * i)
 
 g.group("enable buffer", 2400, -700)
@@ -53,16 +53,20 @@ s.fet("M103", "n", "x_n", "INN", "tail", "VSS", P["in_w"], P["in_l"], P["in_nf"]
 s.fet("M104", "n", "out_m", "out_p", "x_p", "VSS", P["xn_w"], P["xn_l"],
       note="L=0.3 cuts the latch's own offset", x=x0, y=y0 + 140)
 s.fet("M105", "n", "out_p", "out_m", "x_n", "VSS", P["xn_w"], P["xn_l"], x=x0 + 300, y=y0 + 140)
-s.fet("M106", "p", "out_m", "out_p", "VDD", "VDD", P["xp_w"], P["xp_l"],
+s.fet("M106", "p", "out_m", "out_p", "VDDL", "VDDL", P["xp_w"], P["xp_l"],
       note="L=0.3 for matching", x=x0, y=y0)
-s.fet("M107", "p", "out_p", "out_m", "VDD", "VDD", P["xp_w"], P["xp_l"], x=x0 + 300, y=y0)
+s.fet("M107", "p", "out_p", "out_m", "VDDL", "VDDL", P["xp_w"], P["xp_l"], x=x0 + 300, y=y0)
 s.fet("M112", "n", "VSS", "x_p", "VSS", "VSS", P["xcap_w"], P["xcap_l"],
-      note="gate capacitor, holds x below VDD at the evaluation start", x=x0 - 150, y=y0 + 210)
+      note="gate capacitor, holds x below VDDL at the evaluation start", x=x0 - 150, y=y0 + 210)
 s.fet("M113", "n", "VSS", "x_n", "VSS", "VSS", P["xcap_w"], P["xcap_l"], x=x0 + 450, y=y0 + 210)
 s.text("precharge", x0 + 500, y0 - 120, 0.3)
 for i, node in enumerate(["out_m", "out_p", "x_p", "x_n"]):
-    s.fet(f"M{108 + i}", "p", node, "clk_i", "VDD", "VDD", P["pre_w"] if i < 2 else P["prex_w"], 0.15,
-          note="small, so clk_i couples little above VDD" if i == 0 else None, x=x0 + 500 + 110 * i, y=y0)
+    s.fet(f"M{108 + i}", "p", node, "clk_i", "VDDL", "VDDL", P["pre_w"] if i < 2 else P["prex_w"], 0.15,
+          note="small, so clk_i couples little above VDDL" if i == 0 else None, x=x0 + 500 + 110 * i, y=y0)
+
+s.fet("M114", "p", "out_m", "clk_i", "out_p", "VDDL", P["eq_w"], 0.15,
+      note="equaliser, so the rising loser pulls the winner down, not above VDDL",
+      x=x0 + 500 + 440, y=y0)
 
 g.group("output buffers", 1200, -700)
 g.inv("out_m", "dec_m_b", wn=P["buf_wn"], wp=P["buf_wp"],

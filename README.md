@@ -1,25 +1,26 @@
 # truboost
 
-truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester.
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set near 1.6 V by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L.
 
 ## 1. Block diagram
 
 The signal flow is shown below.
 
 ```
- CLK ─┬─[clkgen: latched EN/TM gate ─ edge pulse CLKC ─ freeze latch (RUN) ─ non-overlap]─ PH1,PH2 ─[pump: 4 x clkdrv, 2 x doubler]─┬─ VOUT
-      │                    │ CLKC               ▲ RUN                                                      V1 ──┤
-      │                    ▼                    │                                                               │
-      │   [strongarm + SR latch]── HOLD, RUN ───┘                                                               │
-      │     ▲ TAP          ▲ VREF (1.3 pF on chip)                                                              │
-      │     └─[divider 11:3, high-side switch, 3:11 compensation]───────────────────────────────────────────────┤
-      │                                          [discharge: VOUT and V1]───────────────────────────────────────┘
-      └─ LCLK ─[startup_counter]─ TM_SDO      (EN, RST_N, TM_SHIFT, HOLD in)
+ VDD ─[ldo]─ VDDL (clkgen, strongarm, counter)
+ CLK ─┬─[clkgen: CLK gated in the first gate ─ edge pulse CLKC ─ freeze latch (RUN) ─ non-overlap]─ PH1,PH2 ─[pump: 4 x clkdrv, 2 x doubler]─┬─ VOUT
+      │                    │ CLKC               ▲ RUN                                                          V1 ──┤
+      │                    ▼                    │                                                                   │
+      │   [strongarm + SR latch]── HOLD, RUN ───┘                                                                   │
+      │     ▲ TAP          ▲ VREF (1.3 pF on chip)                                                                  │
+      │     └─[divider 11:3, high-side switch, 3:11 compensation]───────────────────────────────────────────────────┤
+      │                                          [discharge: VOUT and V1]───────────────────────────────────────────┘
+      └─ LCLK ─[startup_counter]─ TM_SDO      (EN_L, RST_L, TM_L from clkgen, HOLD in)
 ```
 
 ## 2. Results
 
-The figures below come from single-bench sign-off simulations of 2026-12-24 (`signoff sim signoff/truboost.toml BENCH --corner CORNER`, schematic netlists) of the design with g5v0d10v5 bottom-plate drivers and 7 pF flying capacitors, at the corners as locked now (capacitors low at ss_cold, high at ff_hot). The CI sign-off run of commit 237f773 (2026-12-24, `.ci/run` on a clean clone, verdict SIGNOFF OPEN) gave the same figures for every row in the table, and the comparator offset is from that run. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The figures below come from single-bench sign-off simulations of 2026-12-24 (`signoff sim signoff/truboost.toml BENCH --corner CORNER`, schematic netlists) of the design with g5v0d10v5 bottom-plate drivers and 7 pF flying capacitors, at the corners as locked now (capacitors low at ss_cold, high at ff_hot). The CI sign-off run of commit 237f773 (2026-12-24, `.ci/run` on a clean clone, verdict SIGNOFF OPEN) gave the same figures for every row in the table, and the comparator offset is from that run. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. They predate the move of the logic to VDDL, which waits for the regulator leaf. A row marked pending is on the pending list with its best figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
