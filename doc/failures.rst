@@ -276,3 +276,80 @@ which keeps 40% above the 80 uA needed at ss_cold and the four flying
 capacitors inside the 15,000 um2 of MIM planned (13,900 um2), while the
 ripple at ff_hot with capacitors high rises with the capacitor (131 mV at
 50 uA, regulation bench, schematic, CI sign-off run of commit 237f773).
+
+26. Loop gain read at the divider tap
+-------------------------------------
+
+The first ldo bench injected a series voltage between the resistor divider
+and the amplifier's gate, and the loop gain at 60 uA stayed at +12 dB up to
+1 GHz (tt, 1.8 V). The tap's source impedance of 0.79 Mohm equals the
+impedance of the gate capacitance (about 70 fF) near 3 MHz, so above that
+frequency the gate side no longer dwarfs the divider side and the single
+injection is wrong. The same capacitance gave the tap a pole near the
+crossover. Thin MOS capacitors in the ratio of the string (9 : 7) now sit
+across it, so the tap is a capacitive divider of about 1 pF at high
+frequency with no pole of its own.
+
+27. Phase margin lost at the largest VDDL load
+----------------------------------------------
+
+With the pass device mirrored from a diode and an undegenerated driver
+transistor, the margin was 67 degrees at 0 uA and -3 degrees at 60 uA,
+with the crossover at 10 MHz (tt, 1.8 V), and the enable step rang between
+1.45 and 1.73 V. The pass device works in weak inversion, so its
+transconductance and the loop gain grow almost in proportion to the load.
+A 100 kohm resistor in the source of the driver transistor caps its
+transconductance at large loads, and the zero resistor was cut to 126 kohm
+with a 12 pF integrating capacitor. A 200 kohm resistor left the driver in
+its linear region at 60 uA, and VDDL settled at 0.18 V.
+
+28. Slow power-up with the standing bias
+----------------------------------------
+
+At power-up the amplifier output starts at 0 V and charges the 12 to 24 pF
+integrating capacitor from the 0.1 uA standing bias, so VDDL was still at
+0.39 V 60 us after the ramp (tt, 1.8 V). A start-up path now pulls the pass
+gate down while VDDL is a PMOS threshold below VDD, and stops by itself. It
+acts on the pass gate and not on the amplifier output, because an output
+pulled up during the ramp would have to slew back after VDDL passes its set
+value, and VDDL would follow VDD meanwhile.
+
+29. VDDL collapse at enable
+---------------------------
+
+When the 60 uA load started with EN, VDDL fell from 1.58 to 0.37 V and then
+rose to 1.78 V (tt, 1.8 V). The integrating capacitor limits the slew of
+the amplifier output to about 0.1 V per us, while the 50 pF of decoupling
+holds VDDL for less than 1 us. Two fast paths now take the difference of
+the input-pair currents with a dead band and pull the pass gate on or off
+directly while the error is large.
+
+30. Read-out with EN low in the standing mode
+---------------------------------------------
+
+With EN low the amplifier runs from about 0.1 uA, and the fast paths can
+pull the pass gate by at most 20 times that. The read-out load of 36 uA
+pulled VDDL down to 0.55 V (tt, 1.8 V). No way was found inside the 1 uA
+standing bias, so the regulator has a TM_SHIFT input, and a g5v0d10v5 OR
+of EN and TM_SHIFT selects the full bias.
+
+31. Fast paths loading the amplifier
+------------------------------------
+
+Fast paths with current copies twice the size of the amplifier's loads cut
+the margin at 60 uA and 1.98 V to 25 to 36 degrees (tt and ss_cold), with
+the crossover near 5 to 7 MHz, because the copies add gate capacitance to
+the amplifier's internal nodes. The copies are now the size of the loads
+and the dead band is 30%.
+
+32. Operating point of the shorted zero resistor
+------------------------------------------------
+
+One of three fixed-seed mismatch samples at tt stopped the ldo bench with
+"out of range for ^" in the kit's resistor model, while the operating point
+for the 60 uA loop gain was sought. The standing-mode part of the zero
+resistor was a string of nine units, and with the mode switch on, the
+string's inner nodes are tied to nothing else, so the solver let them run
+away. That part is now one unit of the same total length. With the one
+unit the margin at ss_cold and 1.98 V fell from 45.2 to 44.5 degrees, so
+the zero resistor in full mode was cut from 137 to 126 kohm.
