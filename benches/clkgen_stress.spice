@@ -89,7 +89,7 @@ ctap  tap  0  1.3p
 * Logic rail, clock generator, comparator, counter and pump
 * ----------------------------------------------------------------------------
 
-xldo   vdd vref en vddl 0  ldo
+xldo   vdd vref en tm_shift vddl 0  ldo
 
 xgen   clk en rst_n tm_shift run ph1 ph2 clkc lclk en_l rst_l tm_l vddl 0  clkgen
 xcmp   tap vref clkc en_l hold run vddl 0                                 strongarm

@@ -10,7 +10,7 @@
 * Logic rail
 * ----------------------------------------------------------------------------
 
-xldo     VDD VREF EN VDDL VSS  ldo
+xldo     VDD VREF EN TM_SHIFT VDDL VSS  ldo
 
 * ----------------------------------------------------------------------------
 * Clocks and regulation loop

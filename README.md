@@ -66,7 +66,7 @@ The sources are arranged as follows.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge |
+| `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge, ldo |
 | `spice/` | hand-written levels above the leaves: pump, truboost, the d_cosim wrapper of the counter |
 | `rtl/` | start-up counter in SystemVerilog |
 | `benches/` | ngspice testbenches |
