@@ -19,7 +19,7 @@
 * toggles with a period of 400 ns, a run/hold period of the rail at 50 uA.
 * Inputs change 2 ns after a rising edge, as the comparator's outputs do.
 
-.param vddl = 1.6
+.param vddl = 1.5
 
 vddl  vddl  0  {vddl}
 

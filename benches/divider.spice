@@ -6,18 +6,21 @@ truboost divider and discharge testbench
 
 .param vdd = 1.8
 
+* The enable and the comparator come from the logic rail at its set value.
+.param vddl = 1.5
+
 * ----------------------------------------------------------------------------
 * Supplies and enable
 * ----------------------------------------------------------------------------
 
 vvdd      vdd      0  {vdd}
 vvdd_ramp vdd_ramp 0  {vdd}
-vvdd_comp vdd_comp 0  {vdd}
+vvdd_comp vdd_comp 0  {vddl}
 
-ven      en_src 0  pwl(0 {vdd}  2u {vdd}  2.0005u 0)
+ven      en_src 0  pwl(0 {vddl}  2u {vddl}  2.0005u 0)
 ren      en_src en 500
 
-ven_ramp en_ramp_src 0  pwl(0 0  1u 0  1.0005u {vdd})
+ven_ramp en_ramp_src 0  pwl(0 0  1u 0  1.0005u {vddl})
 ren_ramp en_ramp_src en_ramp 500
 
 * ----------------------------------------------------------------------------

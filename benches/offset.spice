@@ -4,7 +4,7 @@ offset  StrongARM threshold on the divider tap
 * ----------------------------------------------------------------------------
 
 * clkgen and the comparator run from the logic rail at its set value.
-.param vddl = 1.6
+.param vddl = 1.5
 .csparam vsup={vddl}
 
 * ----------------------------------------------------------------------------

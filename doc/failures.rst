@@ -415,3 +415,34 @@ string's inner nodes are tied to nothing else, so the solver let them run
 away. That part is now one unit of the same total length. With the one
 unit the margin at ss_cold and 1.98 V fell from 45.2 to 44.5 degrees, so
 the zero resistor in full mode was cut from 137 to 126 kohm.
+
+39. 1.8 V logic on VDD past the stress limit
+--------------------------------------------
+
+The first cut ran clkgen, the comparator and the counter from VDD, and
+stress_lv_v of the regulation bench was 2.14 V at tt and 2.34 V at ff_hot.
+The cause is the gates themselves, not the design's sizing. A chain of five
+sky130_fd_sc_hd__inv_1 driven through 500 ohm at the ff corner and 125 C
+lifts its inner nodes to 2.07 and 2.12 V and pulls them to -0.05 and
+-0.08 V at 1.98 V, so 2.12 V lies across one device's drain and source. At
+1.60 V the same nodes reach 1.70 and 1.74 V and -0.06 and -0.10 V (ngspice
+with the kit's ff models, run of 2026-12-24). Every switching 1.8 V device
+now runs from VDDL, and the pins that swing to VDD meet only g5v0d10v5
+gates.
+
+40. Counter cells with no junctions
+-----------------------------------
+
+The kit's netlists of sky130_fd_sc_hd cells give no diffusion areas, so the
+node between two stacked transistors has no junction capacitance and no
+diode. In the counter_current bench such a node in an a21oi_1 jumped to
+3.36 V on a clock edge and stayed there, and in the disabled bench a node
+of an a22o_1 rested 40 to 80 mV below VSS (runs of 2026-12-24). The cells
+that the counter uses are now extracted from the kit's own layouts in Magic
+at build time, with their junction areas and parasitic capacitance. An
+a32o_1 stack node still reached 2.36 V at tt, because trapezoidal
+integration rang from step to step after a fast edge. The benches with the
+counter's cells use Gear integration, and that node then stays below
+1.30 V (counter_current bench, tt, same day). With the extracted cells the
+stopped counter draws about 2.5 times the current that the kit's netlists
+gave, from the clock load of its flip-flops.

@@ -8,7 +8,7 @@
 * Logic rail level
 * The bridges cannot follow the VDDL port, so they take its set value. A
 * deck can override it.
-.param vddl = 1.6
+.param vddl = 1.5
 
 .subckt startup_counter_cosim LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDDL VSS
 
