@@ -6,16 +6,19 @@
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* VDD ramps from 0 with EN low and the reference filter settles. EN then
-* rises with the logic's load and falls, and the code is read out with EN low
-* and TM_SHIFT high. vddl_set_v is taken with EN low just before enable.
+* VDD ramps from 0 in 100 ns with EN low, and VDDL must follow it and stop
+* at its set value. EN then rises with the logic's load and falls, and the
+* code is read out with EN low and TM_SHIFT high. A second transient repeats
+* the power-up with an 8 us ramp. Run at VDD 1.62 V (--at vdd=1.62), the
+* loaded window gives the dropout figure.
 
 .param t_ramp   = 100n
-.param t_en_r   = 100u
-.param t_en_f   = 104u
-.param t_tm_r   = 106u
-.param t_tm_f   = 108u
-.param t_stop   = 110u
+.param t_slow   = 8u
+.param t_en_r   = 10u
+.param t_en_f   = 14u
+.param t_tm_r   = 16u
+.param t_tm_f   = 18u
+.param t_stop   = 20u
 .param t_edge   = 0.5n
 
 * Load profile of clkgen, strongarm and the counter on VDDL at 1.6 V
@@ -27,6 +30,8 @@
 .param i_large    = 60u
 
 .csparam vdd_v    = {vdd}
+.csparam t_ramp   = {t_ramp}
+.csparam t_slow   = {t_slow}
 .csparam i_small  = {i_small}
 .csparam i_large  = {i_large}
 .csparam t_set    = {t_en_r-5u}
@@ -119,13 +124,16 @@ echo "pm_large_deg = $&pm_large"
 echo "pm_low_power_deg = $&pm_low_power"
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* Transient
+* Power-up and enable
 tran 1n $&t_stop uic
 let i_own = -i(vdd) - i(vsense)
-meas tran vddl_set_v avg v(vddl) from = $&t_set to = $&t_en_r
+let t_check = t_ramp + 0.4u
+meas tran vddl_at_0p5us_v find v(vddl) at = $&t_check
 meas tran vddl_powerup_max_v max v(vddl) from = 0 to = $&t_en_r
+meas tran vddl_set_v avg v(vddl) from = $&t_set to = $&t_en_r
 meas tran vddl_enable_min_v min v(vddl) from = $&t_en_r to = $&t_en_f
 meas tran vddl_enable_max_v max v(vddl) from = $&t_en_r to = $&t_en_f
+meas tran vddl_loaded_v avg v(vddl) from = $&t_on to = $&t_en_f
 meas tran vddl_disable_max_v max v(vddl) from = $&t_en_f to = $&t_tm_r
 meas tran vddl_disable_min_v min v(vddl) from = $&t_en_f to = $&t_tm_r
 meas tran vddl_readout_min_v min v(vddl) from = $&t_tm_r to = $&t_stop
@@ -140,6 +148,14 @@ echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "load_on_ua = $&load_on_ua"
 write stress.raw
+
+* Slow ramp
+* The run stops at t_en_r, so EN stays low throughout.
+alter @vdd[pwl] = [ 0 0 $&t_slow $&vdd_v ]
+tran 2n $&t_en_r uic
+let t_slow_end = t_slow + 0.4u
+meas tran vddl_slow_max_v max v(vddl) from = 0 to = $&t_en_r
+meas tran vddl_slow_settled_v find v(vddl) at = $&t_slow_end
 .endc
 
 .end

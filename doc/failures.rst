@@ -415,3 +415,68 @@ string's inner nodes are tied to nothing else, so the solver let them run
 away. That part is now one unit of the same total length. With the one
 unit the margin at ss_cold and 1.98 V fell from 45.2 to 44.5 degrees, so
 the zero resistor in full mode was cut from 137 to 126 kohm.
+
+39. Power-up held by the reference filter
+-----------------------------------------
+
+With VDD ramped from 0 to 1.8 V in 100 ns, VDDL was 0.52 V at 0.5 us and
+1.56 V at 60 us (tt). The 4 Mohm, 2.6 pF reference filter set a 10 us
+time constant, and the 0.1 uA standing bias needed about 1 us to bring
+nbias up at all. The filter is now 0.25 Mohm with 0.2 pF (about 50 ns),
+and a boost adds about 8 uA of bias while the start-up path or the fast
+path that pulls the pass device on carries current.
+
+40. Power-up overshoot from the MOS capacitor divider
+-----------------------------------------------------
+
+With the fast reference VDDL ran up to VDD (1.80 V, tt). The MOS
+capacitors across the divider are not inverted during the ramp, so the
+tap sat at 0.47 of VDDL instead of 0.5625, and the resistors need about
+0.8 us to correct it. MIM capacitors (cap_mim_m3_1, 6 um by 6 um units)
+now form the divider, 10 units over 6 because the amplifier's gate on the
+tap adds about one unit to the lower side.
+
+41. Amplifier output wound up at power-up
+-----------------------------------------
+
+VDDL still reached 1.70 V (tt) because A rose to its clamp through the
+1.26 Mohm standing-mode zero resistor and held the pass gate down after
+the tap crossed the reference. The boost now shorts that resistor as the
+mode switch does, so A stays on the integrating capacitor.
+
+42. Switches on the source side at ss_cold
+------------------------------------------
+
+At ss_cold with VDD 1.62 V, VDDL was 0.31 V at 0.5 us, and it fell to
+0.52 V at the enable step. The boost and mode switches were NMOS devices
+between the bias resistors and nbias, with their gates at VDD and their
+sources near 0.6 V, and they hardly conducted. Both are now PMOS devices
+on the VDD side, gated by the active-low nodes hb and mode_b.
+
+43. Boost released before VDDL was up
+-------------------------------------
+
+At ss_cold VDDL stalled at 0.80 V for 0.6 us. The start-up current held
+the boost on until VDDL came within a PMOS threshold of VDD, and the
+fast path alone could not keep it on from the standing bias. The hb pull-up
+is now 2 Mohm and its pull-down copies the fast path 120 times, so the
+boost holds itself on until the error is inside the dead band.
+
+44. Mirror ceiling in dropout
+-----------------------------
+
+At ss_cold, 1.62 V and 60 uA the diode that mirrors the pass device held
+the pass gate at 0.33 V, and VDDL settled at 1.45 V. A PMOS switch now
+opens the diode while the boost is on, so the fast path can take the pass
+gate to VSS. VDDL settles at 1.58 V. Opening the diode at power-up also
+made VDDL slew faster, which the divider ratio of item 40 absorbs.
+
+45. Margin lost with the MIM divider
+------------------------------------
+
+The MIM divider feeds back more of VDDL at high frequency than the MOS
+capacitors did, and the margin at 60 uA fell from 49 to 34 degrees at
+ss_cold and 1.98 V. A 171 kohm degeneration resistor restored it at
+ss_cold but left the driver short of headroom at tt, with A at its clamp
+and the fast path carrying the load. The zero resistor in full mode is
+now 74 kohm instead of 126 kohm, and the worst margin is 48 degrees.

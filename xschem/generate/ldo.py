@@ -13,10 +13,11 @@ P = dict(
     pass_w=40.0, pass_nf=4, drv_w=1.0, gm_w=4.0, gm_l=0.5,
     in_w=4.0, in_l=2.0, load_w=2.0, load_l=2.0, tail_w=2.0, tail_l=2.0,
     bias_lp=12, bias_on=1, bleed_n=6,
-    rz_on=1, rz_off=9, rz_l=22.0, rs_l=17.5, cc_w=20.0, cc_l=6.0, cc_n=12, clamp_n=3, su_l=4.0,
+    rz_on=1, rz_off=9, rz_l=13.0, rs_l=17.5, cc_w=20.0, cc_l=6.0, cc_n=12, clamp_n=3, su_l=4.0,
     fast_k=1.0, fast_dead=1.3, fast_w=0.5, fast_l=0.5, fast_m=20,
-    ss_n=4, ss_w=20.0, ss_l=8.0,
-    ff_w=1.0, ff_l=8.0,
+    boost_w=60.0, boost_su_w=2.0, boost_rl=20.0, boost_pull_n=2, cut_w=4.0,
+    ss_n=1, ss_rl=43.75, ss_cn=1, ss_w=5.0, ss_l=5.0,
+    ff_mim=6.0, ff_top=10, ff_bottom=6,
     dec_w=60.0, dec_l=10.0, dec_n=10,
 )
 for a in sys.argv[2:]:
@@ -87,14 +88,15 @@ logic.inv("mode_b", "mode", wn=0.42, wp=1.0)
 group("bias", 0, -800)
 string("VDD", "nbias", P["bias_lp"], "rlp",
        note="always on, about 0.1 uA, also the standing bias while EN is low")
-string("VDD", "ron", P["bias_on"], "ron", note="adds about 1.2 uA in full mode")
-fet("n", "ron", "mode", "nbias", "VSS", 1.0, 0.5, note="mode switch")
+fet("p", "ron", "mode_b", "VDD", "VDD", 1.0, 0.5, note="mode switch on the VDD side, so it still conducts at ss_cold")
+string("ron", "nbias", P["bias_on"], "ron", note="adds about 1.2 uA in full mode")
 fet("n", "nbias", "nbias", "VSS", "VSS", P["tail_w"], P["tail_l"], hv=False)
 
 # Reference filter
 group("reference filter", 0, -400)
-string("VREF", "ref", P["ss_n"], "rss", note="4 Mohm with 2.6 pF, about 10 us, so VDDL rises slowly at power-up")
-for i in range(P["ss_n"] // 2):
+string("VREF", "ref", P["ss_n"], "rss", note="0.25 Mohm with 0.2 pF, about 50 ns, against comparator kick-back",
+       length=P["ss_rl"])
+for i in range(P["ss_cn"]):
     fet("n", "VSS", "ref", "VSS", "VSS", P["ss_w"], P["ss_l"], hv=False)
 
 # Error amplifier
@@ -129,6 +131,22 @@ fet("p", "h2", "d1", "VDD", "VDD", P["load_w"] * P["fast_k"] * P["fast_dead"], P
 fet("p", "h2", "h2", "VDD", "VDD", P["fast_w"], P["fast_l"])
 fet("p", "G", "h2", "VDD", "VDD", P["fast_w"] * P["fast_m"], P["fast_l"], note="pulls the pass device off")
 
+# Boost on large error
+# While the fast path that pulls the pass device on carries current, about
+# 8 uA of extra bias runs, so power-up and the enable step are not limited
+# by the standing bias. The path rests off inside its dead band, so the
+# boost draws nothing once VDDL is regulated. The loop is positive feedback
+# and holds itself on until the error is back inside the dead band.
+group("boost on large error", 1600, 200)
+string("VDD", "hb", P["boost_pull_n"], "rhb", note="pull-up, at most 1 uA while the boost is on")
+fet("n", "hb", "h", "VSS", "VSS", P["boost_w"], 0.5, note="copies the fast path current, 120 times")
+fet("n", "hb", "su", "VSS", "VSS", P["boost_su_w"], 0.5, note="and the start-up current")
+logic.place(s.x, s.y)
+logic.inv("hb", "boost", wn=0.42, wp=1.0)
+fet("p", "rboost", "hb", "VDD", "VDD", 1.0, 0.5)
+res("rboost", "nbias", note="about 8 uA of bias while the boost is on", length=P["boost_rl"])
+s.x += 80
+
 # Compensation
 group("compensation", 1600, -400)
 string("A", "z1", P["rz_on"], "rzon", note="zero resistor in full mode", length=P["rz_l"])
@@ -136,9 +154,10 @@ string("z1", "z", 1, "rzoff", note="added in standing mode, where the amplifier 
        "because the switch leaves a string's inner nodes floating in the operating point",
        length=P["rz_l"] * P["rz_off"])
 fet("n", "z1", "mode", "z", "VSS", 1.0, 0.5)
+fet("n", "z1", "boost", "z", "VSS", 1.0, 0.5, note="also shorted in the boost, so A does not wind up")
 for i in range(P["cc_n"]):
     fet("n", "VSS", "z", "VSS", "VSS", P["cc_w"], P["cc_l"], nf=2, hv=False,
-        note="12 pF with 126 kohm puts the zero near 100 kHz; the clamp keeps A below 1.93 V" if i == 0 else None)
+        note="12 pF with 74 kohm puts the zero near 180 kHz; the clamp keeps A below 1.93 V" if i == 0 else None)
 clamp = ["A"] + [f"clamp{i}" for i in range(1, P["clamp_n"])] + ["VSS"]
 for i in range(P["clamp_n"]):
     fet("n", clamp[i], clamp[i], clamp[i + 1], "VSS", 1.0, 1.0, hv=False,
@@ -149,9 +168,11 @@ group("pass device", 3000, -800)
 fet("n", "G", "A", "gs", "VSS", P["gm_w"], P["gm_l"], note="sinks 1/40 of the pass current")
 res("gs", "VSS", note="degeneration caps the loop gain at large loads", length=P["rs_l"])
 s.x += 80
-fet("p", "G", "G", "VDD", "VDD", P["drv_w"], 0.5, note="diode, N = 40 to the pass device")
+fet("p", "G", "G", "gd", "VDD", P["drv_w"], 0.5, note="diode, N = 40 to the pass device")
+fet("p", "gd", "boost", "VDD", "VDD", P["cut_w"], 0.5,
+    note="opens the diode during the boost, so the pass gate can reach VSS in dropout")
 fet("p", "VDDL", "G", "VDD", "VDD", P["pass_w"], 0.5, nf=P["pass_nf"],
-    note="W=40: 50 mV dropout at 100 uA at ss_cold")
+    note="W=40: 50 mV dropout at 60 uA at ss_cold with its gate at VSS")
 
 # Start-up
 group("start-up", 3000, -100)
@@ -170,9 +191,13 @@ for i in range(P["bleed_n"]):
 group("feedback divider", 4400, -800)
 string("VDDL", "FBD", P["div_top"], "dtop", note="0.2 Mohm units, 0.5 uA", length=P["div_l"])
 string("FBD", "VSS", P["div_bottom"], "dbot", length=P["div_l"])
-fet("n", "FBD", "VDDL", "FBD", "VSS", P["ff_w"] * P["div_bottom"], P["ff_l"], hv=False,
-    note="capacitive divider in the same ratio, so the tap has no pole and a low impedance")
-fet("n", "VSS", "FBD", "VSS", "VSS", P["ff_w"] * P["div_top"], P["ff_l"], hv=False)
+for i in range(P["ff_top"] + P["ff_bottom"]):
+    counter["C"] += 1
+    top = i < P["ff_top"]
+    s.cap(f"C{counter['C']}", "VDDL" if top else "FBD", "FBD" if top else "VSS", mim=(P["ff_mim"], P["ff_mim"]),
+          note="MIM divider, 10 : 6 because the gate on the tap adds about one unit, so the "
+          "tap tracks VDDL at power-up" if i == 0 else None)
+    s.x += 80
 
 # Decoupling
 group("decoupling", 4400, -400)
@@ -181,7 +206,7 @@ for i in range(P["dec_n"]):
         note="about 50 pF in 6,000 um2, 0.6 pC edges give about 12 mV; VDDL stays below 1.65 V" if i == 0 else None)
 
 # Wire load
-group("wire load", 6000, -800)
+group("wire load", 7600, -800)
 for net, value in [("VDDL", "100f"), ("G", "10f"), ("A", "5f"), ("FBD", "5f")]:
     counter["C"] += 1
     s.cap(f"cw_{net.lower()}", net, "VSS", value=value)
