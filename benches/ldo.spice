@@ -135,6 +135,10 @@ meas tran vddl_set_v avg v(vddl) from = $&t_set to = $&t_en_r
 meas tran vddl_enable_min_v min v(vddl) from = $&t_en_r to = $&t_en_f
 meas tran vddl_enable_max_v max v(vddl) from = $&t_en_r to = $&t_en_f
 meas tran vddl_loaded_v avg v(vddl) from = $&t_on to = $&t_en_f
+meas tran vddl_on_low min v(vddl) from = $&t_on to = $&t_en_f
+meas tran vddl_on_high max v(vddl) from = $&t_on to = $&t_en_f
+let vddl_on_pp_mv = (vddl_on_high - vddl_on_low) * 1e3
+echo "vddl_on_pp_mv = $&vddl_on_pp_mv"
 meas tran vddl_disable_max_v max v(vddl) from = $&t_en_f to = $&t_tm_r
 meas tran vddl_disable_min_v min v(vddl) from = $&t_en_f to = $&t_tm_r
 meas tran vddl_readout_min_v min v(vddl) from = $&t_tm_r to = $&t_stop

@@ -15,7 +15,7 @@ P = dict(
     bias_lp=12, bias_on=1, bleed_n=6,
     rz_on=1, rz_off=9, rz_l=13.0, rs_l=17.5, cc_w=20.0, cc_l=6.0, cc_n=12, clamp_n=3, su_l=4.0,
     fast_k=1.0, fast_dead=1.3, fast_w=0.5, fast_l=0.5, fast_m=20,
-    boost_w=60.0, boost_su_w=2.0, boost_rl=20.0, boost_pull_n=2, cut_w=4.0,
+    boost_su_w=2.0, boost_rl=20.0, boost_pull_n=2,
     ss_n=1, ss_rl=43.75, ss_cn=1, ss_w=5.0, ss_l=5.0,
     ff_mim=6.0, ff_top=12, ff_bottom=6,
     dec_w=60.0, dec_l=10.0, dec_n=10,
@@ -131,16 +131,14 @@ fet("p", "h2", "d1", "VDD", "VDD", P["load_w"] * P["fast_k"] * P["fast_dead"], P
 fet("p", "h2", "h2", "VDD", "VDD", P["fast_w"], P["fast_l"])
 fet("p", "G", "h2", "VDD", "VDD", P["fast_w"] * P["fast_m"], P["fast_l"], note="pulls the pass device off")
 
-# Boost on large error
-# While the fast path that pulls the pass device on carries current, about
-# 8 uA of extra bias runs, so power-up and the enable step are not limited
-# by the standing bias. The path rests off inside its dead band, so the
-# boost draws nothing once VDDL is regulated. The loop is positive feedback
-# and holds itself on until the error is back inside the dead band.
-group("boost on large error", 1600, 200)
+# Boost at power-up
+# While the start-up path carries current, about 8 uA of extra bias runs, so
+# power-up is not limited by the standing bias. A boost taken from the
+# pull-on fast path as well fired again at every load step and set up a
+# sawtooth on VDDL, so only the start-up path starts it.
+group("boost at power-up", 1600, 200)
 string("VDD", "hb", P["boost_pull_n"], "rhb", note="pull-up, at most 1 uA while the boost is on")
-fet("n", "hb", "h", "VSS", "VSS", P["boost_w"], 0.5, note="copies the fast path current, 120 times")
-fet("n", "hb", "su", "VSS", "VSS", P["boost_su_w"], 0.5, note="and the start-up current")
+fet("n", "hb", "su", "VSS", "VSS", P["boost_su_w"], 0.5, note="copies the start-up current")
 logic.place(s.x, s.y)
 logic.inv("hb", "boost", wn=0.42, wp=1.0)
 fet("p", "rboost", "hb", "VDD", "VDD", 1.0, 0.5)
@@ -168,11 +166,9 @@ group("pass device", 3000, -800)
 fet("n", "G", "A", "gs", "VSS", P["gm_w"], P["gm_l"], note="sinks 1/40 of the pass current")
 res("gs", "VSS", note="degeneration caps the loop gain at large loads", length=P["rs_l"])
 s.x += 80
-fet("p", "G", "G", "gd", "VDD", P["drv_w"], 0.5, note="diode, N = 40 to the pass device")
-fet("p", "gd", "boost", "VDD", "VDD", P["cut_w"], 0.5,
-    note="opens the diode during the boost, so the pass gate can reach VSS in dropout")
+fet("p", "G", "G", "VDD", "VDD", P["drv_w"], 0.5, note="diode, N = 40 to the pass device")
 fet("p", "VDDL", "G", "VDD", "VDD", P["pass_w"], 0.5, nf=P["pass_nf"],
-    note="W=40: 50 mV dropout at 60 uA at ss_cold with its gate at VSS")
+    note="W=40: dropout of 1.62 V less the 1.5 V set value at ss_cold, with margin")
 
 # Start-up
 group("start-up", 3000, -100)
