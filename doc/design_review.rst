@@ -14,7 +14,8 @@ budgets and once in general. Each reading worked concrete cases by hand from
 the kit's model cards and Liberty, and nothing was simulated at that stage. A
 second reading of the plan added the cases R1 to R3. The first cut was then
 read again with its regulation waveforms, and the rows 15, 17 and 25 come
-from that reading. Every fault changed the plan and none eased a
+from that reading. The rows 16, 18 to 20, 23 and 24 come from the reading
+of the change that put the logic on its own rail. Every fault changed the plan and none eased a
 requirement.
 
 2. Faults
@@ -234,9 +235,10 @@ the same day on the first cut.
        2.79 uA at ff_hot with the cells included; the running counter drew
        5.70, 4.85 and 6.93 uA at tt, ss_cold and ff_hot (counter_current
        bench, schematic, runs of 2026-12-24), and 6.3 uA of it is in the
-       270.0 uA of idd_ua at tt. On VDDL at 1.6 V the stopped counter
-       drew 5.03, 4.78 and 5.39 uA (counter_current bench, runs of
-       2026-12-24), so the regulation bench now draws 67 fF switched at
+       270.0 uA of idd_ua at tt. With the cells extracted from the kit's
+       layouts and on VDDL at 1.5 V the stopped counter drew 11.5 uA at
+       tt and 11.4 uA at ss_cold (counter_current bench, runs of
+       2026-12-24), so the regulation bench now draws 155 fF switched at
        50 MHz from VDDL.
    * - 15
      - A chain of the kit's inverters at ff, 125 C and 1.98 V peaks at
@@ -244,15 +246,30 @@ the same day on the first cut.
        holds stress_lv at ff_hot; the first cut gave 2.344 V.
      - stop
      - The bottom-plate drivers are g5v0d10v5 on VDD. clkgen, the
-       comparator and the counter run from the logic rail VDDL below VDD,
-       and the pins that swing to VDD meet only g5v0d10v5 gates. The
-       regulator leaf that makes VDDL is not built yet.
-     - stress_lv_v of every bench with transistors at every corner. Every
-       device of clkdrv and the doubler is now g5v0d10v5, so the pump no
-       longer adds to stress_lv. stress_lv_v of the regulation bench is
-       still 2.14 V at tt and 2.34 V at ff_hot, worst in the kit delay cell
-       on TM_SHIFT (regulation bench, schematic, runs of 2026-12-24). The
-       row stays pending until the logic rail exists.
+       comparator and the counter run from the logic rail VDDL at 1.5 V,
+       made by the regulator leaf ldo, and the pins that swing to VDD meet
+       only g5v0d10v5 gates.
+     - stress_lv_v of every bench with transistors at every corner. A
+       chain of five inv_1 at ff and 125 C reached 2.12 V across a device
+       at 1.98 V and 1.74 V at 1.60 V (run of 2026-12-24). stress_lv_v of
+       the regulation bench was 1.662, 1.812 and 1.694 V at tt, ss_cold and
+       ff_hot, worst in clkgen (regulation bench, schematic, CI run of
+       commit c28ac62), against 2.14 and 2.34 V at tt and ff_hot with the
+       logic on VDD.
+   * - 16
+     - With VDDL at 1.70 V the first cut's own overshoot (0.36 V on a
+       StrongARM precharge node) still gives 2.0 to 2.1 V.
+     - stop
+     - A PMOS equaliser joins the comparator's output nodes during
+       precharge, and MIM capacitors hold the stack nodes of clkgen. The
+       kit cells of the counter couple a stack node to about -0.44 V (design
+       failures, entry 49), which no sizing of the project's own can
+       reach, so VDDL is set to 1.5 V, below the plan's 1.55 to 1.70 V.
+     - stress_lv_v of clkgen_stress with VDDL held at 1.5 V: 1.959, 1.893
+       and 1.772 V at ss_cold, tt and ff_hot, worst in a counter cell;
+       clkgen alone 1.823, 1.642 and 1.648 V and the comparator 1.663,
+       1.632 and 1.627 V (runs of 2026-12-24). counter_current at 1.5 V:
+       1.935 V at ss_cold and 1.808 V at tt (same day).
    * - 17
      - g5v0d10v5 drivers of the first cut's strength draw about 440 uA of
        gate charge at tt, and a plain thick chain leaves the pump at
@@ -272,6 +289,62 @@ the same day on the first cut.
        clkgen_stress bench), and the phase gap at least 0.50 ns
        (doubler_current, regulation and clkgen_stress benches, schematic,
        runs of 2026-12-24).
+   * - 18
+     - A g5v0d10v5 CLK gate ahead of the enable NAND toggles while
+       disabled and costs 0.5 to 1 uA at ff_hot.
+     - must fix
+     - The first gate is a g5v0d10v5 NAND of CLK with EN or TM_SHIFT or
+       the latched gate, with CLK at the VSS end of its stack.
+     - disabled_clock_delta (project row, ff_hot, within 0.1 uA). With a
+       stand-in rail the delta was 0.008 uA (disabled bench, ff_hot, run
+       of 2026-12-24).
+   * - 19
+     - RST_N, EN and TM_SHIFT drive the counter's cells on VDDL with 0 to
+       1.98 V edges, and the counter's cells escape the stress figure in
+       d_cosim.
+     - must fix
+     - Each pin meets one g5v0d10v5 inverter in clkgen, which passes
+       EN_L, RST_L and TM_L on VDDL to the counter. The clkgen_stress
+       bench runs the counter as its cells, extracted from the kit's
+       layouts, with EN, RST_N and TM_SHIFT toggling.
+     - stress_lv_clkgen_stress and stress_lv_counter_current (project
+       rows), figures in row 16.
+   * - 20
+     - A 1.8 V pass device or amplifier output in the regulator sits at
+       1.98 V at ff_hot with its gate at 0 and fails on any undershoot.
+     - must fix
+     - The pass device, the amplifier's loads and output stage, the mode
+       switch and the EN and TM_SHIFT gate are g5v0d10v5. Thin devices
+       sit only below VREF or on VDDL.
+     - stress_lv_ldo and stress_hv_ldo (project rows) through power-up,
+       both EN changes and the read-out.
+   * - 23
+     - Two kit delay cells on TM_SHIFT hold it past the launching LCLK
+       edge, outside the flow's timing, and were the worst stress site.
+     - must fix
+     - The cells are removed. clkgen latches TM_SHIFT into TM_L while the
+       gated clock is low, so TM_L changes only in the CLK-low half.
+       Sampling on the falling LCLK edge in the counter's RTL was not
+       used, because LCLK is stopped low with EN low and its first falling
+       edge comes a cycle after the request, so the read order would
+       differ between EN high and EN low.
+     - clkgen_stress reads a held code with EN high and with EN low: 8
+       shifts and the right code in both, at every corner, with TM_L 3.0
+       to 5.4 ns of setup and 9.8 to 10.0 ns of hold and HOLD 7.1 to
+       8.2 ns of setup and 1.1 to 1.7 ns of hold at the counter's cells
+       (VDDL held at 1.5 V, runs of 2026-12-24). The flow's hold slack
+       waits for the flow.
+   * - 24
+     - One let vector for every terminal pair lets a node that was not
+       saved repeat the previous pair's figure, and an unknown subcircuit
+       is skipped.
+     - must fix
+     - One vector per pair, an unknown subcircuit is an error, and the
+       MOS measured must match ngspice's own listing of the netlist.
+     - tests/stress.test: each of the three tests failed on the earlier
+       script and passes now. The check also found the kit's special
+       1.8 V devices inside the flip-flops, which the earlier script had
+       skipped.
    * - 25
      - With capacitors low at ss_cold the first cut gave 69 uA at 4.2 V
        and regulated only at 4.192 V, and at ff_hot with capacitors high the

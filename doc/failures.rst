@@ -500,7 +500,7 @@ At ss_cold, 1.62 V and 60 uA the diode that mirrors the pass device held
 the pass gate at 0.33 V, and VDDL settled at 1.45 V. A PMOS switch now
 opens the diode while the boost is on, so the fast path can take the pass
 gate to VSS. VDDL settles at 1.58 V. Opening the diode at power-up also
-made VDDL slew faster, which the divider ratio of item 40 absorbs.
+made VDDL slew faster, which the divider ratio of entry 42 absorbs.
 
 47. Margin lost with the MIM divider
 ------------------------------------
@@ -511,3 +511,35 @@ ss_cold and 1.98 V. A 171 kohm degeneration resistor restored it at
 ss_cold but left the driver short of headroom at tt, with A at its clamp
 and the fast path carrying the load. The zero resistor in full mode is
 now 74 kohm instead of 126 kohm, and the worst margin is 48 degrees.
+
+48. Sawtooth on VDDL with EN high
+---------------------------------
+
+With the boost started by the pull-on fast path and the mirror diode opened
+during the boost, VDDL never settled with EN high. It ran between 1.35 and
+1.72 V with a period of about 0.3 us at tt, in the ldo bench and in the
+whole rail (regulation bench, runs of 2026-12-25). Each load edge fired the
+boost, the opened diode let the pass gate fall to VSS, and the overshoot
+that followed drove the gate back to VDD, so the amplifier output never
+reached the driver's threshold. The boost is now started by the start-up
+path alone and the diode stays connected. The set value of 1.5 V leaves
+120 mV of dropout at ss_cold, which the mirror covers. VDDL then averages
+1.43 V at 60 uA with 12 mV of ripple at tt (ldo bench, run of 2026-12-25).
+The remaining misses of the regulator's own targets are on the pending
+list.
+
+49. Logic rail set from the kit cells' stack nodes
+--------------------------------------------------
+
+With VDDL at 1.6 V the counter's extracted kit cells put 2.04 V across an
+off NMOS at tt and 2.06 V at ss_cold (counter_current bench, runs of
+2026-12-24). When the upper input of a two-high NMOS stack falls while the
+lower device is off, the stack node is coupled to about -0.44 V and stays
+there until leakage restores it, because its junction is not forward biased
+at that level, while the output rises to VDDL. Restricting synthesis to
+cells with at most two devices in series did not help, since a nand2_1 does
+the same. The plan put VDDL between 1.55 and 1.70 V, but this undershoot
+sets the rail at 1.5 V (VREF times 5/3). The counter's cells then give 1.81
+and 1.94 V at tt and ss_cold (same bench), and clkgen and the comparator
+still run at every corner (clkgen_stress bench with VDDL held at 1.5 V,
+runs of 2026-12-24).

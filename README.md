@@ -1,6 +1,6 @@
 # truboost
 
-truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set near 1.6 V by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L.
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled about 0.44 V below VSS. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L.
 
 ## 1. Block diagram
 
@@ -20,32 +20,35 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from single-bench sign-off simulations of 2026-12-24 (`signoff sim signoff/truboost.toml BENCH --corner CORNER`, schematic netlists) of the design with g5v0d10v5 bottom-plate drivers and 7 pF flying capacitors, at the corners as locked now (capacitors low at ss_cold, high at ff_hot). The CI sign-off run of commit 237f773 (2026-12-24, `.ci/run` on a clean clone, verdict SIGNOFF OPEN) gave the same figures for every row in the table, and the comparator offset is from that run. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. They predate the move of the logic to VDDL, which waits for the regulator leaf. A row marked pending is on the pending list with its best figure and reason.
+The regulation figures below come from the CI sign-off run of commit c28ac62 (2026-12-25, `.ci/run` on a clean clone, schematic netlists), with the logic on VDDL at 1.5 V. The regulator's figures come from single-bench sign-off simulations of the same design (`signoff sim signoff/truboost.toml ldo --corner CORNER --at vdd=V`, 2026-12-25). The clock-generator figures come from the clkgen_stress bench with VDDL held at 1.5 V by a bench source in place of the regulator (runs of 2026-12-24), and the pump figures from the CI sign-off run of commit 237f773, which the logic rail does not touch. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, vout_band | 3.99 to 4.41 V | 4.220, 4.223 V | 4.196, 4.204 V | 4.244, 4.244 V | regulation |
-| vout_band_mismatch | 3.99 to 4.41 V, 10 samples | 4.200 to 4.237 V over 10 samples, both windows | | | regulation, 10 samples |
-| ripple | at most 200 mV | 92, 63 mV | 34, 24 mV | 131, 100 mV | regulation |
-| startup | at most 3 us | 0.734 us | 1.236, 1.245 us | 0.520, 0.521 us | regulation |
-| supply_current | at most 400 uA at tt | 270.0 uA | | | regulation |
-| disabled_current | at most 5 uA at ff_hot | | | 2.92 uA | disabled |
-| tester_code | -2 to 2 cycles | -0.45, +0.55 | +0.73, +1.15 | -1.13, -0.05 | regulation |
-| efficiency (stretch) | at least 50% at tt | 43.4% (missed) | | | regulation |
-| stress_lv | at most 1.98 V | 2.14 V (pending) | 1.833 V | 2.34 V (pending) | regulation |
-| stress_hv | at most 5.5 V | 4.479 V | 4.416 V | 4.503 V | regulation |
-| comparator_offset | sigma at most 5 mV, 30 samples | 2.91 mV | | | offset, 30 samples |
+| function_tt, vout_band | 3.99 to 4.41 V | 4.220, 4.224 V | 4.196, 4.212 V | 4.245, 4.242 V | regulation |
+| ripple | at most 200 mV | 80, 59 mV | 48, 33 mV | 140, 94 mV | regulation |
+| startup | at most 3 us | 0.769, 0.756 us | 1.507, 1.296 us | 0.535, 0.533 us | regulation |
+| supply_current | at most 400 uA at tt | 286.0 uA | | | regulation |
+| tester_code | -2 to 2 cycles | +0.77, -0.66 | -5.40 (pending), +0.10 | -0.12, -0.77 | regulation |
+| efficiency (stretch) | at least 50% at tt | 41.0% (missed) | | | regulation |
+| stress_lv | at most 1.98 V | 1.662 V | 1.812 V | 1.694 V | regulation |
+| stress_hv | at most 5.5 V | 4.446 V | 4.397 V | 4.429 V | regulation |
+| ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 64.3 degrees at 1.8 V | 61.4 degrees at 1.8 V | 49.0 degrees at 1.98 V | ldo |
 | pump_current (project) | at least 80 uA at 4.2 V | 333.7 uA | 114.1 uA | 554.5 uA | doubler_current |
 | pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
-| phase_nonoverlap (project) | at least 0 ns | 0.675 ns | 1.003 ns | 0.501 ns | clkgen_stress |
-| plate_skew (project) | at most 0.5 ns | 0.129 ns | 0.331 ns | 0.050 ns | clkgen_stress |
-| ldo_phase_margin, model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
+| phase_nonoverlap (project) | at least 0 ns | 1.023 ns | 1.337 ns | 0.777 ns | clkgen_stress, VDDL held at 1.5 V |
+| plate_skew (project) | at most 0.5 ns | 0.187 ns | 0.386 ns | 0.106 ns | clkgen_stress, VDDL held at 1.5 V |
+| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.893 V | 1.959 V | 1.772 V | clkgen_stress, VDDL held at 1.5 V |
+| model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
+
+The first enable at ss_cold comes 0.4 us after the supply ramp, before the regulator has brought VDDL up, so the count starts late and that code misses (pending, with the regulator's start-up). The rows that this run judges but the table leaves out (the mismatch samples, the comparator offset, the disabled current, and the stress rows of the other benches) are in the run's own table, `build/signoff/truboost/spec/table.md`.
+
+The logic rail's regulator holds VDDL with 12 mV of ripple at 60 uA, 1.43 to 1.44 V on average, and draws 12.1 to 12.7 uA with EN high and 0.89 to 0.94 uA with EN low (ldo bench, runs above). It does not yet meet all of its own design targets, which the pending list gives.
 
 The project rows hold the pump's headroom and timing. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly.
 
 Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation saves only the MOS terminals, from the list that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
-The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the single-bench runs above it took 9.5 minutes at tt, 9.4 at ss_cold and 8.2 at ff_hot, each beside one to five other simulations, and 8.8 to 10.1 minutes in the CI run of 237f773, against a budget of 8 minutes. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
+The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the CI run of c28ac62 it took 29.1 minutes at tt, 27.9 at ss_cold and 29.8 at ff_hot, against a budget of 8 minutes and 8.8 to 10.1 minutes in the CI run of 237f773 with the logic on VDD. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
 
 ## 3. Use
 
@@ -58,7 +61,7 @@ Two commands do all the set-up on a machine that has the tools below, and build 
 
 ## 4. Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (iverilog and the ivlng library of ngspice), xschem, Yosys with read_slang, Tcl 8.6 with tcltest and tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits in `signoff/truboost.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (iverilog and the ivlng library of ngspice), xschem, Yosys with read_slang, Magic (which extracts the counter's kit cells from the kit's layouts, with their junction areas), Tcl 8.6 with tcltest and tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges every figure against the specification's limits in `signoff/truboost.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## 5. Layout of the repository
 
