@@ -20,7 +20,7 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The regulation figures below come from the CI sign-off run of commit c28ac62 (2026-12-25, `.ci/run` on a clean clone, schematic netlists), with the logic on VDDL at 1.5 V. The regulator's figures come from single-bench sign-off simulations of the same design (`signoff sim signoff/truboost.toml ldo --corner CORNER --at vdd=V`, 2026-12-25). The clock-generator figures come from the clkgen_stress bench with VDDL held at 1.5 V by a bench source in place of the regulator (runs of 2026-12-24), and the pump figures from the CI sign-off run of commit 237f773, which the logic rail does not touch. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The regulation figures below come from the CI sign-off run of commit c28ac62 (2026-12-25, `.ci/run` on a clean clone, schematic netlists), with the logic on VDDL at 1.5 V. The regulator's phase margin, the worse of VDD 1.8 and 1.98 V, is from the same CI run, and its other figures from single-bench sign-off simulations of the same design (`signoff sim signoff/truboost.toml ldo --corner CORNER --at vdd=V`, 2026-12-25). The clock-generator figures come from the clkgen_stress bench with VDDL held at 1.5 V by a bench source in place of the regulator (runs of 2026-12-24), and the pump figures from the CI sign-off run of commit 237f773, which the logic rail does not touch. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The regulation figures below come from the CI sign-off run of commit c28ac62 (20
 | efficiency (stretch) | at least 50% at tt | 41.0% (missed) | | | regulation |
 | stress_lv | at most 1.98 V | 1.662 V | 1.812 V | 1.694 V | regulation |
 | stress_hv | at most 5.5 V | 4.446 V | 4.397 V | 4.429 V | regulation |
-| ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 64.3 degrees at 1.8 V | 61.4 degrees at 1.8 V | 49.0 degrees at 1.98 V | ldo |
+| ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 55.6 degrees (1.98 V) | 54.7 degrees (1.98 V) | 46.7 degrees (1.8 V) | ldo |
 | pump_current (project) | at least 80 uA at 4.2 V | 333.7 uA | 114.1 uA | 554.5 uA | doubler_current |
 | pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
 | phase_nonoverlap (project) | at least 0 ns | 1.023 ns | 1.337 ns | 0.777 ns | clkgen_stress, VDDL held at 1.5 V |
