@@ -45,6 +45,12 @@ cload    vout    0  100p
 * Gear integration, because trapezoidal integration rang from step to step on
 * the counter cells' stack nodes and lifted one of them to 2.4 V.
 .option method=gear
+* The operating point is taken with VDD at 0 V, where the divider string's
+* inner nodes float, and the resistor model overflowed there at tt; 1 Tohm
+* from every node to ground defines them and draws about 2 pA a node.
+* Starting from every node at 0 V (uic) instead left the regulator's
+* standing loop settling for over 4 us (runs of 2026-12-25).
+.option rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Run
@@ -52,7 +58,9 @@ cload    vout    0  100p
 
 .control
 set num_threads=1
-tran 0.1n 3u
+* The largest step of 1 ns is a tenth of a CLK half period; against 0.1 ns
+* the current at ff_hot moved by less than 1 nA (runs of 2026-12-25).
+tran 0.1n 3u 0 1n
 write stress.raw
 meas tran idd_avg avg i(vdd) from=2u to=3u
 let idd_off_ua = -idd_avg * 1e6
@@ -62,7 +70,7 @@ meas tran v1_off max v(xdut.v1) from=2u to=3u
 * Same run with CLK held low: CLK is stopped in the first gate, so the two
 * currents must differ by less than 0.1 uA (design review, fault 5).
 alter @vclk[pulse] = [ 0 0 10n 0.5n 0.5n 9.5n 20n ]
-tran 0.1n 3u
+tran 0.1n 3u 0 1n
 write stress2.raw
 meas tran idd_low avg i(vdd) from=2u to=3u
 let idd_off_clk_low_ua = -idd_low * 1e6

@@ -252,9 +252,10 @@ the same day on the first cut.
      - stress_lv_v of every bench with transistors at every corner. A
        chain of five inv_1 at ff and 125 C reached 2.12 V across a device
        at 1.98 V and 1.74 V at 1.60 V (run of 2026-12-24). stress_lv_v of
-       the regulation bench was 1.662, 1.812 and 1.694 V at tt, ss_cold and
-       ff_hot, worst in clkgen (regulation bench, schematic, CI run of
-       commit c28ac62), against 2.14 and 2.34 V at tt and ff_hot with the
+       the regulation bench was 1.676, 1.809 and 1.692 V at tt, ss_cold and
+       ff_hot (regulation bench, schematic, signoff sim runs of
+       2026-12-25; 1.662, 1.812 and 1.694 V, worst in clkgen, in the CI
+       run of commit c28ac62), against 2.14 and 2.34 V at tt and ff_hot with the
        logic on VDD.
    * - 16
      - With VDDL at 1.70 V the first cut's own overshoot (0.36 V on a
@@ -265,11 +266,13 @@ the same day on the first cut.
        kit cells of the counter couple a stack node to about -0.44 V (design
        failures, entry 49), which no sizing of the project's own can
        reach, so VDDL is set to 1.5 V, below the plan's 1.55 to 1.70 V.
-     - stress_lv_v of clkgen_stress with VDDL held at 1.5 V: 1.959, 1.893
-       and 1.772 V at ss_cold, tt and ff_hot, worst in a counter cell;
-       clkgen alone 1.823, 1.642 and 1.648 V and the comparator 1.663,
-       1.632 and 1.627 V (runs of 2026-12-24). counter_current at 1.5 V:
-       1.935 V at ss_cold and 1.808 V at tt (same day).
+     - stress_lv_v of clkgen_stress with VDDL from the regulator: 1.903,
+       1.853 and 1.719 V at ss_cold, tt and ff_hot, worst in a counter cell;
+       clkgen alone 1.815 V and the comparator 1.646 V at ss_cold, and 1.645
+       and 1.622 V at ff_hot (signoff sim runs of 2026-12-25). With VDDL held
+       at 1.5 V by a bench source they were 1.959, 1.893 and 1.772 V (runs of
+       2026-12-24). counter_current at 1.5 V: 1.935 V at ss_cold and 1.808 V
+       at tt (same day).
    * - 17
      - g5v0d10v5 drivers of the first cut's strength draw about 440 uA of
        gate charge at tt, and a plain thick chain leaves the pump at
@@ -295,9 +298,11 @@ the same day on the first cut.
      - must fix
      - The first gate is a g5v0d10v5 NAND of CLK with EN or TM_SHIFT or
        the latched gate, with CLK at the VSS end of its stack.
-     - disabled_clock_delta (project row, ff_hot, within 0.1 uA). With a
-       stand-in rail the delta was 0.008 uA (disabled bench, ff_hot, run
-       of 2026-12-24).
+     - disabled_clock_delta (project row, ff_hot, within 0.1 uA). With the
+       regulator the delta was 0.0002 uA at ff_hot and 0.0013 uA at tt, and
+       the disabled current 3.16 uA at ff_hot (disabled bench, signoff sim
+       runs of 2026-12-25); with a stand-in rail it was 0.008 uA (run of
+       2026-12-24).
    * - 19
      - RST_N, EN and TM_SHIFT drive the counter's cells on VDDL with 0 to
        1.98 V edges, and the counter's cells escape the stress figure in
@@ -329,11 +334,12 @@ the same day on the first cut.
        edge comes a cycle after the request, so the read order would
        differ between EN high and EN low.
      - clkgen_stress reads a held code with EN high and with EN low: 8
-       shifts and the right code in both, at every corner, with TM_L 3.0
-       to 5.4 ns of setup and 9.8 to 10.0 ns of hold and HOLD 7.1 to
-       8.2 ns of setup and 1.1 to 1.7 ns of hold at the counter's cells
-       (VDDL held at 1.5 V, runs of 2026-12-24). The flow's hold slack
-       waits for the flow.
+       shifts and the right code in both, at every corner, with TM_L 2.5
+       to 5.2 ns of setup and 9.8 to 10.0 ns of hold and HOLD 6.7 to
+       8.0 ns of setup and 1.2 to 2.2 ns of hold at the counter's cells
+       (VDDL from the regulator, signoff sim runs of 2026-12-25; with VDDL
+       held at 1.5 V the TM_L setup was 3.0 to 5.4 ns, runs of
+       2026-12-24). The flow's hold slack waits for the flow.
    * - 24
      - One let vector for every terminal pair lets a node that was not
        saved repeat the previous pair's figure, and an unknown subcircuit

@@ -543,3 +543,60 @@ sets the rail at 1.5 V (VREF times 5/3). The counter's cells then give 1.81
 and 1.94 V at tt and ss_cold (same bench), and clkgen and the comparator
 still run at every corner (clkgen_stress bench with VDDL held at 1.5 V,
 runs of 2026-12-24).
+
+50. Logic rail crept up after the start-up path let go
+------------------------------------------------------
+
+At ss_cold with VDD 1.62 V, VDDL was 0.90 V 0.4 us after the supply ramp
+and rose at about 65 mV/us from there, and after an 8 us ramp it stood at
+0.59 V (ldo bench, run of 2026-12-25 before this fix). The start-up path
+and its boost stop once VDDL is a g5v0d10v5 PMOS threshold below VDD,
+about 0.5 V here. After that only the standing bias of about 0.1 uA
+drives the pass gate: a scratch run of the regulator alone showed the pass
+gate at 0.51 V, the pull-on fast path sinking 0.59 uA, and the pass device
+carrying 4.4 uA, 7.5 times the mirror diode's current instead of 40,
+because both sit barely above threshold at -40 C. In the whole rail the
+first enable came while VDDL was still low, and that code read -5.40
+cycles. A copy of the pull-on path into the boost's control node, as in
+note 45, held the boost half on (hb at 0.94 V) and fired it again every
+1.5 us, because in the standing mode at ss_cold the fast path carries the
+regulation itself. The boost is now held by a current comparator of its
+own: the reference side of the input pair against four times the feedback
+side, so it releases once FB is within about 40 mV of VREF, and only in
+the standing mode, so a load step with EN high never boosts (note 48).
+VDDL is now 1.50, 1.48 and 1.46 V 0.4 us after a 100 ns ramp at tt,
+ss_cold and ff_hot, and 1.42 to 1.48 V 0.4 us after an 8 us ramp (ldo
+bench, runs of 2026-12-25). The first-enable code at ss_cold reads +2.00
+cycles (regulation bench, run of 2026-12-25).
+
+51. Slew help on the amplifier output rang
+------------------------------------------
+
+With EN high and 60 uA, VDDL sat 60 to 80 mV below its set value for
+several microseconds after the enable step, because the amplifier output
+A rests near 0.2 V in the standing mode and its 1.2 uA charges the 12 pF
+compensation capacitor at about 0.1 V/us towards its loaded level near
+1.45 V, while the fast path carries the load with the error it needs (scratch
+runs of the regulator with a 60 uA step, 2026-12-25). A mirror that fed A
+with 10, 40 and 100 times the pull-on path's current raised VDDL 4 us
+after the step from 1.420 to 1.432, 1.461 and 1.480 V at tt, but at 100
+times VDDL settled into a 3.5 MHz oscillation of 100 mV with A swinging
+0.6 V. It was removed; the slow settling after enable stays on the pending
+list.
+
+52. Operating point of the disabled bench overflowed
+----------------------------------------------------
+
+With the regulator's boost comparator, the disabled bench at tt stopped
+with an overflow in a divider resistor's model during the operating point,
+which is taken with VDD at 0 V and the divider string's inner nodes
+floating (run of 2026-12-25). Starting the transient from every node at
+0 V instead (uic, as in the regulation bench) avoided it, but the
+regulator's standing loop then settled for over 4 us: after the boost
+released, VDDL fell back through the set value and the pull-on path held
+up to 2.3 uA more, so the current at ff_hot read 4.76 uA over the window
+from 2 to 3 us, 3.42 uA from 4 to 5 us and 2.95 uA from 5 to 6 us, and
+the CLK-held-low run differed by 0.18 uA (scratch runs of 2026-12-25).
+The bench keeps its operating point and adds 1 Tohm from every node to
+ground (rshunt), which defines the floating nodes and draws about 2 pA a
+node.

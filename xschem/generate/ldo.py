@@ -15,7 +15,7 @@ P = dict(
     bias_lp=12, bias_on=1, bleed_n=6,
     rz_on=1, rz_off=9, rz_l=13.0, rs_l=17.5, cc_w=20.0, cc_l=6.0, cc_n=12, clamp_n=3, su_l=4.0,
     fast_k=1.0, fast_dead=1.3, fast_w=0.5, fast_l=0.5, fast_m=20,
-    boost_su_w=2.0, boost_rl=20.0, boost_pull_n=2,
+    boost_su_w=2.0, boost_rl=20.0, boost_pull_n=2, boost_k=4.0,
     ss_n=1, ss_rl=43.75, ss_cn=1, ss_w=5.0, ss_l=5.0,
     ff_mim=6.0, ff_top=12, ff_bottom=6,
     dec_w=60.0, dec_l=10.0, dec_n=10,
@@ -139,6 +139,11 @@ fet("p", "G", "h2", "VDD", "VDD", P["fast_w"] * P["fast_m"], P["fast_l"], note="
 group("boost at power-up", 1600, 200)
 string("VDD", "hb", P["boost_pull_n"], "rhb", note="pull-up, at most 1 uA while the boost is on")
 fet("n", "hb", "su", "VSS", "VSS", P["boost_su_w"], 0.5, note="copies the start-up current")
+fet("p", "hx", "d1", "VDD", "VDD", P["load_w"], P["load_l"], note="reference side of the pair")
+fet("n", "hx", "e", "VSS", "VSS", P["load_w"] * P["boost_k"], P["load_l"],
+    note="feedback side, 4 times: hx rises only while FB is some 40 mV below ref")
+fet("n", "hb", "hx", "hbs", "VSS", 1.0, 0.5, note="holds the boost on until VDDL is some 60 mV below its set value")
+fet("n", "hbs", "mode_b", "VSS", "VSS", 1.0, 0.5, note="standing mode only, so a load step never boosts")
 logic.place(s.x, s.y)
 logic.inv("hb", "boost", wn=0.42, wp=1.0)
 fet("p", "rboost", "hb", "VDD", "VDD", 1.0, 0.5)

@@ -20,35 +20,37 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The regulation figures below come from the CI sign-off run of commit c28ac62 (2026-12-25, `.ci/run` on a clean clone, schematic netlists), with the logic on VDDL at 1.5 V. The regulator's phase margin, the worse of VDD 1.8 and 1.98 V, is from the same CI run, and its other figures from single-bench sign-off simulations of the same design (`signoff sim signoff/truboost.toml ldo --corner CORNER --at vdd=V`, 2026-12-25). The clock-generator figures come from the clkgen_stress bench with VDDL held at 1.5 V by a bench source in place of the regulator (runs of 2026-12-24), and the pump figures from the CI sign-off run of commit 237f773, which the logic rail does not touch. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The figures below come from single-bench sign-off simulations of this design on schematic netlists (`signoff sim signoff/truboost.toml BENCH --corner tt,ss_cold,ff_hot`, runs of 2026-12-25), with the logic on VDDL at 1.5 V from the regulator: the regulation bench with `--samples 0`, the ldo bench at its three supplies per corner (the phase margin is the worse of VDD 1.8 and 1.98 V), and the clkgen_stress bench with the regulator and the counter's extracted cells. The pump figures come from the CI sign-off run of commit 237f773, which the logic rail does not touch. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, vout_band | 3.99 to 4.41 V | 4.220, 4.224 V | 4.196, 4.212 V | 4.245, 4.242 V | regulation |
-| ripple | at most 200 mV | 80, 59 mV | 48, 33 mV | 140, 94 mV | regulation |
-| startup | at most 3 us | 0.769, 0.756 us | 1.507, 1.296 us | 0.535, 0.533 us | regulation |
-| supply_current | at most 400 uA at tt | 286.0 uA | | | regulation |
-| tester_code | -2 to 2 cycles | +0.77, -0.66 | -5.40 (pending), +0.10 | -0.12, -0.77 | regulation |
-| efficiency (stretch) | at least 50% at tt | 41.0% (missed) | | | regulation |
-| stress_lv | at most 1.98 V | 1.662 V | 1.812 V | 1.694 V | regulation |
-| stress_hv | at most 5.5 V | 4.446 V | 4.397 V | 4.429 V | regulation |
-| ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 55.6 degrees (1.98 V) | 54.7 degrees (1.98 V) | 46.7 degrees (1.8 V) | ldo |
+| function_tt, vout_band | 3.99 to 4.41 V | 4.223, 4.224 V | 4.195, 4.213 V | 4.244, 4.242 V | regulation |
+| ripple | at most 200 mV | 146, 59 mV | 45, 27 mV | 123, 94 mV | regulation |
+| startup | at most 3 us | 0.768, 0.756 us | 1.359, 1.296 us | 0.535, 0.533 us | regulation |
+| supply_current | at most 400 uA at tt | 279.0 uA | | | regulation |
+| tester_code | -2 to 2 cycles | +0.78, -0.66 | +2.00, +1.11 | +0.06, -0.77 | regulation |
+| efficiency (stretch) | at least 50% at tt | 42.0% (missed) | | | regulation |
+| stress_lv | at most 1.98 V | 1.676 V | 1.809 V | 1.692 V | regulation |
+| stress_hv | at most 5.5 V | 4.443 V | 4.411 V | 4.491 V | regulation |
+| ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 54.9 degrees (1.98 V) | 51.3 degrees (1.98 V) | 46.5 degrees (1.8 V) | ldo |
+| disabled_current | at most 5 uA at ff_hot | | | 3.16 uA | disabled |
+| disabled_clock_delta (project) | within 0.1 uA | 0.001 uA | 0.001 uA | 0.000 uA | disabled |
 | pump_current (project) | at least 80 uA at 4.2 V | 333.7 uA | 114.1 uA | 554.5 uA | doubler_current |
 | pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
-| phase_nonoverlap (project) | at least 0 ns | 1.023 ns | 1.337 ns | 0.777 ns | clkgen_stress, VDDL held at 1.5 V |
-| plate_skew (project) | at most 0.5 ns | 0.187 ns | 0.386 ns | 0.106 ns | clkgen_stress, VDDL held at 1.5 V |
-| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.893 V | 1.959 V | 1.772 V | clkgen_stress, VDDL held at 1.5 V |
+| phase_nonoverlap (project) | at least 0 ns | 1.047 ns | 1.403 ns | 0.779 ns | clkgen_stress |
+| plate_skew (project) | at most 0.5 ns | 0.201 ns | 0.375 ns | 0.124 ns | clkgen_stress |
+| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.853 V | 1.903 V | 1.719 V | clkgen_stress |
 | model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
-The first enable at ss_cold comes 0.4 us after the supply ramp, before the regulator has brought VDDL up, so the count starts late and that code misses (pending, with the regulator's start-up). The rows that this run judges but the table leaves out (the mismatch samples, the comparator offset, the disabled current, and the stress rows of the other benches) are in the run's own table, `build/signoff/truboost/spec/table.md`.
+The first enable at ss_cold comes 0.4 us after the supply ramp; the regulator now has VDDL at 1.48 V by then, and that code reads +2.00 cycles, inside the limit with almost no margin. At every corner the first hold decisions come while the divider's tap is still 15 to 18 mV below VOUT times 3/14 after the ramp, so the output overshoots after start-up (4.35 V at tt) and the tt ripple of the 50 uA window, which includes that overshoot, is 146 mV. A scratch run with VDDL from an ideal 1.5 V source showed the same tap error and an overshoot to 4.30 V (runs of 2026-12-25); the divider's tracking is the next piece of work. The rows that the sign-off run judges but the table leaves out (the mismatch samples, the comparator offset and the stress rows of the other benches) are in its own table, `build/signoff/truboost/spec/table.md`.
 
-The logic rail's regulator holds VDDL with 12 mV of ripple at 60 uA, 1.43 to 1.44 V on average, and draws 12.1 to 12.7 uA with EN high and 0.89 to 0.94 uA with EN low (ldo bench, runs above). It does not yet meet all of its own design targets, which the pending list gives.
+The logic rail's regulator holds VDDL with 12 to 14 mV of ripple at 60 uA, 1.41 to 1.45 V on average, and draws 12.3 to 14.8 uA with EN high and 0.48 to 0.98 uA with EN low (ldo bench, runs above). From rest VDDL is 1.46 to 1.50 V 0.4 us after a 100 ns supply ramp and 1.42 to 1.48 V 0.4 us after an 8 us ramp. It does not yet meet all of its own design targets, which the pending list gives.
 
 The project rows hold the pump's headroom and timing. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly.
 
 Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation saves only the MOS terminals, from the list that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
-The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the CI run of c28ac62 it took 29.1 minutes at tt, 27.9 at ss_cold and 29.8 at ff_hot, against a budget of 8 minutes and 8.8 to 10.1 minutes in the CI run of 237f773 with the logic on VDD. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
+The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the runs above it took 25.7 minutes at tt, 23.6 at ss_cold and 25.7 at ff_hot, three corners at once beside other simulations, against a budget of 8 minutes and 8.8 to 10.1 minutes in the CI run of 237f773 with the logic on VDD. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
 
 ## 3. Use
 
