@@ -35,11 +35,11 @@ vref  vref_src 0 0.9
 rref  vref_src inn 10k
 
 * A coarse pass ramps the tap by 1 mV per decision. The fine pass ramps by
-* 0.05 mV per decision across the coarse result, then drops the tap about 6 mV
-* and raises it to about 3 mV above the threshold for the delay.
+* 0.16 mV per decision from 4 mV below to 4 mV above the coarse result, then
+* drops the tap about 13 mV and raises it to the window's top for the delay.
 vout  vout 0 pwl(0 {vlo} {tstart} {vlo} {tstart+tramp} {vhi}
-+                {tstart+tramp+5n} {vhi-0.03} {tstart+tramp+68n} {vhi-0.03}
-+                {tstart+tramp+69n} {vhi-0.005} {tstop} {vhi-0.005})
++                {tstart+tramp+5n} {vhi-0.06} {tstart+tramp+68n} {vhi-0.06}
++                {tstart+tramp+69n} {vhi} {tstop} {vhi})
 
 * ----------------------------------------------------------------------------
 * Circuit
@@ -105,8 +105,11 @@ set icmp_ua = "$&icmp"
 * ----------------------------------------------------------------------------
 
 * The tap lags a fast ramp, so the fine window is placed by the settled ratio.
-let vbot = (vtap_edge - 0.002) / ratio
-let vtop = (vtap_edge + 0.0005) / ratio
+* Near 4.2 V the settled ratio at 4.08 V misplaces the tap by up to 3 mV
+* (+2.6 mV at tt and -1.3 mV at ss_cold), so the window spans 4 mV either
+* side of the coarse result.
+let vbot = (vtap_edge - 0.004) / ratio
+let vtop = (vtap_edge + 0.004) / ratio
 alterparam vlo = $&vbot
 alterparam vhi = $&vtop
 alterparam tramp = 500n

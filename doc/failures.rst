@@ -600,3 +600,16 @@ the CLK-held-low run differed by 0.18 uA (scratch runs of 2026-12-25).
 The bench keeps its operating point and adds 1 Tohm from every node to
 ground (rshunt), which defines the floating nodes and draws about 2 pA a
 node.
+
+53. Offset bench's fine window missed the threshold at ss_cold
+---------------------------------------------------------------
+
+With clkgen and the comparator on a 1.5 V rail, the offset bench found no
+HOLD in its fine pass at ss_cold (CI run of commit 7a1540c). The fine
+window was placed from the coarse result with the tap's settled ratio at
+4.08 V, which misplaces the tap near 4.2 V by +2.6 mV at tt and -1.3 mV
+at ss_cold, and the window reached only 0.5 mV above the coarse result.
+The window now spans 4 mV either side of it (0.16 mV per decision), and
+the dip ahead of the delay step is 13 mV at the tap so that HOLD falls
+at every corner. The one-sigma offset over the 30 samples at tt read
+3.158 mV against 3.214 mV before (runs of 2026-12-25).
