@@ -105,9 +105,9 @@ set icmp_ua = "$&icmp"
 * ----------------------------------------------------------------------------
 
 * The tap lags a fast ramp, so the fine window is placed by the settled ratio.
-* Near 4.2 V the settled ratio at 4.08 V misplaces the tap by up to 3 mV
-* (+2.6 mV at tt and -1.3 mV at ss_cold), so the window spans 4 mV either
-* side of the coarse result.
+* Near 4.2 V the settled ratio at 4.08 V misplaces the tap by -0.7 to
+* +3.9 mV (ss_cold to ff_hot), so the window spans 4 mV either side of the
+* coarse result.
 let vbot = (vtap_edge - 0.004) / ratio
 let vtop = (vtap_edge + 0.004) / ratio
 alterparam vlo = $&vbot

@@ -607,8 +607,9 @@ node.
 With clkgen and the comparator on a 1.5 V rail, the offset bench found no
 HOLD in its fine pass at ss_cold (CI run of commit 7a1540c). The fine
 window was placed from the coarse result with the tap's settled ratio at
-4.08 V, which misplaces the tap near 4.2 V by +2.6 mV at tt and -1.3 mV
-at ss_cold, and the window reached only 0.5 mV above the coarse result.
+4.08 V, which misplaces the tap near 4.2 V by -0.7 mV at ss_cold, +3.2 mV
+at tt and +3.9 mV at ff_hot, and the window reached only 0.5 mV above the
+coarse result.
 The window now spans 4 mV either side of it (0.16 mV per decision), and
 the dip ahead of the delay step is 13 mV at the tap so that HOLD falls
 at every corner. The one-sigma offset over the 30 samples at tt read

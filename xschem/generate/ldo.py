@@ -132,17 +132,18 @@ fet("p", "h2", "h2", "VDD", "VDD", P["fast_w"], P["fast_l"])
 fet("p", "G", "h2", "VDD", "VDD", P["fast_w"] * P["fast_m"], P["fast_l"], note="pulls the pass device off")
 
 # Boost at power-up
-# While the start-up path carries current, about 8 uA of extra bias runs, so
-# power-up is not limited by the standing bias. A boost taken from the
-# pull-on fast path as well fired again at every load step and set up a
-# sawtooth on VDDL, so only the start-up path starts it.
+# The start-up path starts about 8 uA of extra bias, so power-up is not
+# limited by the standing bias. The start-up path lets go a PMOS threshold
+# below VDD, so a comparator of the pair's currents holds the boost until
+# VDDL is near its set value. It acts with EN and TM_SHIFT low only, because
+# a boost at every load step set up a sawtooth on VDDL.
 group("boost at power-up", 1600, 200)
 string("VDD", "hb", P["boost_pull_n"], "rhb", note="pull-up, at most 1 uA while the boost is on")
 fet("n", "hb", "su", "VSS", "VSS", P["boost_su_w"], 0.5, note="copies the start-up current")
 fet("p", "hx", "d1", "VDD", "VDD", P["load_w"], P["load_l"], note="reference side of the pair")
 fet("n", "hx", "e", "VSS", "VSS", P["load_w"] * P["boost_k"], P["load_l"],
-    note="feedback side, 4 times: hx rises only while FB is some 40 mV below ref")
-fet("n", "hb", "hx", "hbs", "VSS", 1.0, 0.5, note="holds the boost on until VDDL is some 60 mV below its set value")
+    note="feedback side, 4 times, so hx rises only while it carries under a quarter of the reference side")
+fet("n", "hb", "hx", "hbs", "VSS", 1.0, 0.5, note="holds the boost on while hx is high")
 fet("n", "hbs", "mode_b", "VSS", "VSS", 1.0, 0.5, note="standing mode only, so a load step never boosts")
 logic.place(s.x, s.y)
 logic.inv("hb", "boost", wn=0.42, wp=1.0)

@@ -20,7 +20,7 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from single-bench sign-off simulations of this design on schematic netlists (`signoff sim signoff/truboost.toml BENCH --corner tt,ss_cold,ff_hot`, runs of 2026-12-25), with the logic on VDDL at 1.5 V from the regulator: the regulation bench with `--samples 0`, the ldo bench at its three supplies per corner (the phase margin is the worse of VDD 1.8 and 1.98 V), and the clkgen_stress bench with the regulator and the counter's extracted cells. The pump figures come from the CI sign-off run of commit 237f773, which the logic rail does not touch. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The figures below come from the CI sign-off run of commit 6dc25b0 (2026-12-25, `.ci/run` on a clean clone, schematic netlists), with the logic on VDDL at 1.5 V from the regulator. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. The clkgen_stress bench holds the regulator and the counter's extracted cells. Single-bench sign-off simulations of the same design (`signoff sim`, runs of 2026-12-25) gave the same values. The pump figures come from the CI sign-off run of commit 237f773, which the logic rail does not touch. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,13 +44,13 @@ The figures below come from single-bench sign-off simulations of this design on 
 
 The first enable at ss_cold comes 0.4 us after the supply ramp; the regulator now has VDDL at 1.48 V by then, and that code reads +2.00 cycles, inside the limit with almost no margin. At every corner the first hold decisions come while the divider's tap is still 15 to 18 mV below VOUT times 3/14 after the ramp, so the output overshoots after start-up (4.35 V at tt) and the tt ripple of the 50 uA window, which includes that overshoot, is 146 mV. A scratch run with VDDL from an ideal 1.5 V source showed the same tap error and an overshoot to 4.30 V (runs of 2026-12-25); the divider's tracking is the next piece of work. The rows that the sign-off run judges but the table leaves out (the mismatch samples, the comparator offset and the stress rows of the other benches) are in its own table, `build/signoff/truboost/spec/table.md`.
 
-The logic rail's regulator holds VDDL with 12 to 14 mV of ripple at 60 uA, 1.41 to 1.45 V on average, and draws 12.3 to 14.8 uA with EN high and 0.48 to 0.98 uA with EN low (ldo bench, runs above). From rest VDDL is 1.46 to 1.50 V 0.4 us after a 100 ns supply ramp and 1.42 to 1.48 V 0.4 us after an 8 us ramp. It does not yet meet all of its own design targets, which the pending list gives.
+The logic rail's regulator holds VDDL with 12 to 14 mV of ripple at 60 uA, 1.41 to 1.45 V on average, and draws 12.3 to 14.8 uA with EN high and 0.48 to 0.98 uA with EN low (ldo bench, same runs). From rest VDDL is 1.46 to 1.50 V 0.4 us after a 100 ns supply ramp and 1.42 to 1.48 V 0.4 us after an 8 us ramp. It does not yet meet all of its own design targets, which the pending list gives.
 
 The project rows hold the pump's headroom and timing. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly.
 
 Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation saves only the MOS terminals, from the list that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
-The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the runs above it took 25.7 minutes at tt, 23.6 at ss_cold and 25.7 at ff_hot, three corners at once beside other simulations, against a budget of 8 minutes and 8.8 to 10.1 minutes in the CI run of 237f773 with the logic on VDD. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
+The regulation bench logs the CPU time of its ngspice analysis as `cpu_min`. In the CI run of 6dc25b0 it took 27.8 minutes at tt, 24.8 at ss_cold and 28.7 at ff_hot, and the whole of CI took 67 minutes, against a budget of 8 minutes and 8.8 to 10.1 minutes in the CI run of 237f773 with the logic on VDD. The first cut logged 7.84 minutes with the machine otherwise idle and up to 18.7 minutes in a CI run, so `regulation_cpu` stays on the pending list.
 
 ## 3. Use
 
