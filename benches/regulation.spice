@@ -26,12 +26,12 @@
 
 .param t_rst   = 100n
 .param t_en1   = 503n
-.param t_arm   = 6500n
-.param t_dis1  = 16503n
-.param t_sh1   = 16810.2n
-.param t_en2   = 17513n
-.param t_sh2   = 20510.2n
-.param t_dis2  = 20803n
+.param t_arm   = 5000n
+.param t_dis1  = 13003n
+.param t_sh1   = 13310.2n
+.param t_en2   = 14013n
+.param t_sh2   = 16310.2n
+.param t_dis2  = 16603n
 .param t_edge  = 0.5n
 .param i_load  = 50u
 
@@ -123,7 +123,7 @@ set wr_singlescale
 * moved by 1 mV, the ripple by 1.3 mV, the supply current by 1.5 uA and one
 * code by one cycle, and the sign-off command's run with post-processing
 * fell from 10.9 to 8.7 CPU minutes (runs of 2026-12-24).
-tran 0.1n 21.3u 0 1n uic
+tran 0.1n 16.9u 0 1n uic
 rusage time
 wrdata regulation.txt v(vout) v(xdut.hold) i(vdd) v(en) v(clk) v(tm_shift) v(tm_sdo) v(xdut.v1) v(load_on) v(xdut.vddl)
 write stress.raw

@@ -32,10 +32,10 @@ set period    20e-9
 set band_low  3.99
 set target    4.2
 set i_load    50e-6
-set t_arm     6.5e-6
-set t_dis1    16.503e-6
-set t_en2     17.513e-6
-set t_dis2    20.803e-6
+set t_arm     5.0e-6
+set t_dis1    13.003e-6
+set t_en2     14.013e-6
+set t_dis2    16.603e-6
 set settle    0.5e-6
 
 if {[catch {
