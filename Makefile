@@ -11,7 +11,7 @@ CORNER  ?= tt
 REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
                      'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)'
 
-.PHONY: all netlist rtl synth stress test sim signoff clean
+.PHONY: all netlist rtl synth stress test sim signoff crossings clean
 
 all: netlist rtl synth stress
 
@@ -37,6 +37,9 @@ sim: all
 
 signoff: all
 	$(SIGNOFF) run signoff/truboost.toml
+
+crossings: all
+	$(SIGNOFF) run crossings/crossings.toml --out build/crossings
 
 clean:
 	$(TCLSH) scripts/clean.tcl

@@ -10,7 +10,7 @@ Design review
 
 The plan was read against the specification before design work, once for
 ordinary operation, once for limits, errors and mode changes, once for the
-budgets and once in general. Each reading worked concrete cases by hand from
+budgets and once in general. Each reading worked concrete cases by reading from
 the kit's model cards and Liberty, and nothing was simulated at that stage. A
 second reading of the plan added the cases R1 to R3. The first cut was then
 read again with its regulation waveforms, and the rows 15, 17 and 25 come
