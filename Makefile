@@ -11,9 +11,15 @@ CORNER  ?= tt
 REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
                      'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)'
 
-.PHONY: all netlist rtl synth stress test sim signoff clean
+.PHONY: all schematics netlist rtl synth stress test sim signoff clean
 
 all: netlist rtl synth stress
+
+# The typed-out schematics are committed, so the build does not run this.
+schematics:
+	$(TCLSH) xschem/generate/clkgen.tcl xschem/clkgen.sch
+	$(TCLSH) xschem/generate/ldo.tcl xschem/ldo.sch
+	$(TCLSH) xschem/generate/strongarm.tcl xschem/strongarm.sch
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
