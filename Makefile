@@ -9,7 +9,8 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER  ?= tt
 
 REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
-                     'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)'
+                     'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)' \
+                     'i(vload)'
 
 .PHONY: all schematics netlist rtl synth stress test sim signoff clean
 

@@ -109,7 +109,11 @@ aarm   [arm_src clear_src xdut.hold] [arm_d clear_d hold_d] bench_adc
 astep  arm_d hold_d null clear_d step_d step_n bench_dff
 asel   [step_n] [load_on] bench_dac
 
-bload  vout  0  i = {i_load} * v(load_on) * min(1, max(v(vout), 0) / 0.2)
+* The sink's current is read through vload, so the efficiency uses the
+* current drawn, not i_load.
+
+vload  vout  sink  0
+bload  sink  0  i = {i_load} * v(load_on) * min(1, max(v(vout), 0) / 0.2)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -125,7 +129,7 @@ set wr_singlescale
 * fell from 10.9 to 8.7 CPU minutes (runs of 2026-12-24).
 tran 0.1n 21.3u 0 1n uic
 rusage time
-wrdata regulation.txt v(vout) v(xdut.hold) i(vdd) v(en) v(clk) v(tm_shift) v(tm_sdo) v(xdut.v1) v(load_on) v(xdut.vddl)
+wrdata regulation.txt v(vout) v(xdut.hold) i(vdd) v(en) v(clk) v(tm_shift) v(tm_sdo) v(xdut.v1) v(load_on) v(xdut.vddl) i(vload)
 write stress.raw
 .endc
 
