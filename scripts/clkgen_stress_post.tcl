@@ -49,21 +49,24 @@ proc high_widths {time values level {spans {}}} {
     return $widths
 }
 
-# Excursions that leave the low rail but never reach the high one
+# Excursions that leave the low rail but never reach the high one, and
+# all excursions, as {runts excursions}
 proc runts {time values low high} {
     set count 0
+    set excursions 0
     set peak ""
     foreach v $values {
         if {$peak eq ""} {
             if {$v > $low} { set peak $v }
         } elseif {$v < $low} {
             if {$peak < $high} { incr count }
+            incr excursions
             set peak ""
         } else {
             set peak [expr {max($peak, $v)}]
         }
     }
-    return $count
+    return [list $count $excursions]
 }
 
 # Setup and hold of a counter input about every LCLK rising edge
@@ -119,6 +122,7 @@ if {[catch {
     set clock_rises [measure::crossings $time $clk $half rise]
     set early 0
     set lclk_rises [measure::crossings $time $lclk $mid rise]
+    if {[llength $lclk_rises] == 0} { error "LCLK never rises" }
     foreach at $lclk_rises {
         set lag inf
         foreach edge $clock_rises {
@@ -145,8 +149,10 @@ if {[catch {
     figure ph_high_min_ns $width
     puts "ph_high_min_at: [format %.6g [expr {$at * 1e9}]] ns"
     set runt_count 0
-    foreach signal [list $lclk $ph1 $ph2 $clkc] {
-        incr runt_count [runts $time $signal [expr {0.1 * $rail}] [expr {0.9 * $rail}]]
+    foreach signal [list $lclk $ph1 $ph2 $clkc] label {LCLK PH1 PH2 CLKC} {
+        lassign [runts $time $signal [expr {0.1 * $rail}] [expr {0.9 * $rail}]] count excursions
+        if {$excursions == 0} { error "$label never pulses, so no runt can be seen" }
+        incr runt_count $count
     }
     figure runt_pulses $runt_count %d
 
@@ -197,8 +203,9 @@ if {[catch {
     figure vout_max_v [tcl::mathfunc::max {*}$vout]
 
     # Phases while disabled, from 20 ns after each EN fall
-    set disabled_high 0.0
+    set disabled_high -inf
     set en_falls [measure::crossings $time $en $half fall]
+    if {[llength $en_falls] == 0} { error "EN never falls" }
     foreach t $time e $en p $ph1 q $ph2 {
         if {$e > $half} continue
         set since inf
@@ -209,12 +216,14 @@ if {[catch {
             set disabled_high [expr {max($disabled_high, $p, $q)}]
         }
     }
+    if {$disabled_high == -inf} { error "no sample 20 ns after an EN fall with EN still low" }
     figure phase_disabled_v $disabled_high
 
     # Phase edges while RUN is low, from 20 ns after each RUN fall
     set frozen 0
     set run_falls [measure::crossings $time $run $mid fall]
     set run_rises [measure::crossings $time $run $mid rise]
+    if {[llength $run_falls] == 0} { error "RUN never falls, so the freeze is not exercised" }
     foreach fall $run_falls {
         set end [lindex $time end]
         foreach rise $run_rises {
@@ -262,6 +271,7 @@ if {[catch {
             set bit [expr {[measure::value_at $time [dict get $wave $name] $stop] > $mid}]
             set after [expr {($after << 1) | $bit}]
         }
+        if {$shifts == 0} { error "no shift on LCLK during the read with EN [string range $label 3 end]" }
         figure code_held_$label $held %d
         figure code_read_$label $code %d
         figure shifts_$label $shifts %d
