@@ -21,10 +21,17 @@ proc load_case {name columns} {
 # Reading
 # ----------------------------------------------------------------------------
 
-test read-1 {a table gives one list a column} -body {
+test read-1 {a table gives one list a column, with its values in order} -body {
     set wave [load_case ramp.txt v]
-    list [llength [dict get $wave time]] [llength [dict get $wave v]]
-} -result {601 601}
+    set time [dict get $wave time]
+    set v [dict get $wave v]
+    list [llength $time] [llength $v] \
+         [near [lindex $time 0] 0 0] [near [lindex $v 0] 0 0] \
+         [near [lindex $time 150] 1.5e-6 1e-18] [near [lindex $v 150] 0.5 1e-9] \
+         [near [lindex $time 200] 2e-6 1e-18] [near [lindex $v 200] 1.0 1e-9] \
+         [near [lindex $time 350] 3.5e-6 1e-18] [near [lindex $v 350] 1.5 1e-9] \
+         [near [lindex $time end] 6e-6 1e-18] [near [lindex $v end] 0 0]
+} -result {601 601 1 1 1 1 1 1 1 1 1 1}
 
 test read-2 {a missing file fails and names the file} -body {
     measure::read_table [file join $cases no_such_file.txt] v
@@ -79,6 +86,14 @@ test start-1 {start-up counts from the enable} -body {
     near [measure::startup_time [dict get $wave time] [dict get $wave v] 0.5e-6 1.0] 1.5e-6 1e-12
 } -result 1
 
+test start-2 {a crossing before the enable is ignored} -body {
+    # The band is crossed at 0.5 us, before the enable at 2 us, and again
+    # at 3.5 us
+    set time {0 1e-6 2e-6 3e-6 4e-6 5e-6}
+    set v    {0 2    0    0    2    2}
+    near [measure::startup_time $time $v 2e-6 1.0] 1.5e-6 1e-15
+} -result 1
+
 # ----------------------------------------------------------------------------
 # Mean and ripple over whole hold periods
 # ----------------------------------------------------------------------------
@@ -108,10 +123,12 @@ test period-4 {a sawtooth cut mid-period fails} -body {
     measure::hold_span [dict get $wave time] [dict get $wave hold] 0.9 0 4e-6
 } -returnCodes error -match glob -result {*no whole hold period (1 hold edges)*}
 
-test period-5 {a mean over a part period differs from 4.2 V} -body {
+test period-5 {a mean over a part period is that of the part, 4.2444 V} -body {
+    # From the peak at 0.2 us, 4.3 V, down the droop to 4.3 - 0.2 / 1.8 V
     set wave [load_case sawtooth.txt {vout hold}]
-    near [measure::average [dict get $wave time] [dict get $wave vout] 0.2e-6 1.2e-6] 4.2 0.01
-} -result 0
+    near [measure::average [dict get $wave time] [dict get $wave vout] 0.2e-6 1.2e-6] \
+        [expr {4.3 - 0.1 / 1.8}] 1e-6
+} -result 1
 
 test average-1 {a window past the waveform fails} -body {
     set wave [load_case ramp.txt v]
