@@ -285,4 +285,29 @@ test cpu-3 {a garbled analysis time fails} -body {
     regulation::cpu_minutes "Total analysis time (seconds) = 15x2.49\n"
 } -returnCodes error -match glob -result {*'15x2.49' is no positive number*}
 
+# ----------------------------------------------------------------------------
+# Post script on a broken run folder
+# ----------------------------------------------------------------------------
+
+proc run_post {files} {
+    set dir [makeDirectory regulation_run]
+    foreach file $files { file copy -force [file join $::cases $file] [file join $dir run.sp] }
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_VDD) 1.8
+    set code [catch {exec [info nameofexecutable] \
+        [file join $::root scripts regulation_post.tcl] 2>@1} output]
+    removeDirectory regulation_run
+    list $code $output
+}
+
+test post-1 {a run folder without the deck fails} -body {
+    lassign [run_post {}] code output
+    list $code [string match "*run.sp is missing*" $output]
+} -result {1 1}
+
+test post-2 {a run folder without the waveforms fails} -body {
+    lassign [run_post {regulation_run.sp}] code output
+    list $code [string match "*regulation.txt is missing*" $output]
+} -result {1 1}
+
 cleanupTests
