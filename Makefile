@@ -9,11 +9,18 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER  ?= tt
 
 REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
-                     'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)'
+                     'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)' \
+                     'i(vload)'
 
-.PHONY: all netlist rtl synth stress test sim signoff crossings clean
+.PHONY: all schematics netlist rtl synth stress test sim signoff crossings clean
 
 all: netlist rtl synth stress
+
+# The typed-out schematics are committed, so the build does not run this.
+schematics:
+	$(TCLSH) xschem/generate/clkgen.tcl xschem/clkgen.sch
+	$(TCLSH) xschem/generate/ldo.tcl xschem/ldo.sch
+	$(TCLSH) xschem/generate/strongarm.tcl xschem/strongarm.sch
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
@@ -29,11 +36,12 @@ synth:
 stress: netlist
 	$(TCLSH) scripts/save_nodes.tcl regulation $(REGULATION_VECTORS)
 
-test: all
+# The tests read only their own cases, so they need no build
+test:
 	$(TCLSH) tests/all.tcl
 
 sim: all
-	$(SIGNOFF) sim signoff/truboost.toml regulation --corner $(CORNER)
+	$(SIGNOFF) sim signoff/truboost.toml regulation --corner $(CORNER) --samples 0
 
 signoff: all
 	$(SIGNOFF) run signoff/truboost.toml
