@@ -7,9 +7,9 @@
 source [file join [file dirname [info script]] sheet.tcl]
 
 set P [sheet::parameters {
-    div_top       6
-    div_bottom    9
-    div_l         35.0
+    div_top       2
+    div_bottom    3
+    div_l         105.0
     unit_l        175.0
     pass_w        40.0
     pass_nf       4
@@ -22,7 +22,8 @@ set P [sheet::parameters {
     load_l        2.0
     tail_w        2.0
     tail_l        2.0
-    bias_lp       12
+    bias_lp       2
+    bias_l        1050.0
     bias_on       1
     bleed_n       6
     rz_on         1
@@ -56,6 +57,11 @@ set P [sheet::parameters {
     dec_n         10
 } [lrange $argv 1 end]]
 dict with P {}
+
+# Long strings are drawn as units in series, which LVS merges, and are
+# simulated as a few long segments. Each kit resistor evaluates two
+# voltage-dependent expressions at every iteration, and the 30 short units
+# took a quarter of the regulation bench's time.
 
 set resistors 0
 
@@ -120,7 +126,7 @@ sheet::nor $logic {EN TM_SHIFT} mode_b -wn 0.42 -wp 1.0
 sheet::inv $logic mode_b mode -wn 0.42 -wp 1.0
 
 sheet::group "bias" 0 -800
-string_of VDD nbias $bias_lp rlp "always on, about 0.1 uA, also the standing bias while EN is low"
+string_of VDD nbias $bias_lp rlp "always on, about 0.1 uA, also the standing bias while EN is low" $bias_l
 fet p ron mode_b VDD VDD 1.0 0.5 -note "mode switch on the VDD side, so it still conducts at ss_cold"
 string_of ron nbias $bias_on ron "adds about 1.2 uA in full mode"
 fet n nbias nbias VSS VSS $tail_w $tail_l -hv 0
@@ -239,7 +245,7 @@ for {set i 0} {$i < $bleed_n} {incr i} {
 # ----------------------------------------------------------------------------
 
 sheet::group "feedback divider" 4400 -800
-string_of VDDL FBD $div_top dtop "0.2 Mohm units, 0.5 uA" $div_l
+string_of VDDL FBD $div_top dtop "0.6 Mohm segments, 0.5 uA" $div_l
 string_of FBD VSS $div_bottom dbot "" $div_l
 for {set i 0} {$i < $ff_top + $ff_bottom} {incr i} {
     set capacitor C[expr {$i + 1}]
