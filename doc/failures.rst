@@ -614,3 +614,39 @@ The window now spans 4 mV either side of it (0.16 mV per decision), and
 the dip ahead of the delay step is 13 mV at the tap so that HOLD falls
 at every corner. The one-sigma offset over the 30 samples at tt read
 3.158 mV against 3.214 mV before (runs of 2026-12-25).
+
+54. Efficiency from a typed load current
+----------------------------------------
+
+With the deck's sink at 10 uA (ff_hot) the post script printed an
+efficiency of 114.3%, and at 25 uA (tt) 78.4%, because it multiplied VOUT
+by a typed 50 uA. A 0 V source in series with the sink now records the load
+current, and the efficiency is the mean of VOUT times the load current over
+VDD times the mean supply current in the 50 uA window. The 10 uA case at
+ff_hot reads 21.04% and tt at 50 uA reads 41.14% (regulation runs of
+2026-12-25). The post script also reads the sequence times and the clock
+period from the deck as run, instead of a second typed copy.
+
+55. Regulation bench too long for CI
+------------------------------------
+
+The regulation bench at tt took 135,374 time points and 25.7 CPU minutes,
+and CI 67 minutes (CI run of commit 6dc25b0). The time points fall at about
+6,000 per microsecond in every phase, 120 per clock cycle, around each CLK
+edge and the comparator's evaluate and reset. Looser step control was tried
+on a 3 us scratch run at tt: chgtol at 1e-13 halved the points but moved the
+mean output from 4.226 to 4.358 V, and trtol at 14 cut the points by 30%
+with no gain in time and moved the mean by 28 mV (runs of 2026-12-25).
+Neither was kept. The sequence is 4.4 us shorter instead: 3 us at 50 uA
+after the slowest start-up, 8 us at 0 uA, which still holds one whole hold
+period at ff_hot (5.8 us), and the second code read 2.3 us after its enable.
+That gave 107,143 points at tt with every figure within its resolution of
+the longer run (regulation runs of 2026-12-25).
+The same scratch runs showed that the regulator's 30 string units of
+res_xhigh_po cost a quarter of the analysis time, since each kit resistor
+evaluates two voltage-dependent expressions at every iteration. The long
+strings are now simulated as a few long segments with the same resistance
+and ratio, which LVS merges with the drawn units. That took the 3 us run
+from 196 to 166 s with the same waveform, and the ldo bench's phase
+margins and power-up peak are unchanged (46.46 degrees and 1.566 V at
+worst, runs of 2026-12-25).
