@@ -40,12 +40,25 @@ rclk     clk_src clk 500
 xcomp    tap vref clk en hold run vdd_comp 0 strongarm
 
 * ----------------------------------------------------------------------------
-* Divider, start-up from a discharged output
+* Divider, tracking the rail's own start-up
 * ----------------------------------------------------------------------------
+* VOUT and EN_L follow the regulation bench at tt, ss_cold and ff_hot: the
+* first enable from rest, a disable with the discharge, and the re-enable
+* 1 us later. Every corner runs all three ramps.
 
-* VOUT ramps from 0 V to 4.2 V in 1.5 us after enable, as at start-up.
-vout_ramp vout_ramp 0  pwl(0 0  1u 0  2.5u 4.2)
-xramp     vout_ramp tap_ramp en_ramp vdd_ramp 0 divider
+.include $ROOT/tests/cases/vout_ramps.spice
+
+xtrack_tt  vramp_tt tap_tt ramp_en_tt vdd 0 divider
+rref_tt    vref_src vref_tt 10k
+xcomp_tt   tap_tt vref_tt clk ramp_en_tt hold_tt run_tt vdd_comp 0 strongarm
+
+xtrack_ss  vramp_ss_cold tap_ss_cold ramp_en_ss_cold vdd 0 divider
+rref_ss    vref_src vref_ss 10k
+xcomp_ss   tap_ss_cold vref_ss clk ramp_en_ss_cold hold_ss run_ss vdd_comp 0 strongarm
+
+xtrack_ff  vramp_ff_hot tap_ff_hot ramp_en_ff_hot vdd 0 divider
+rref_ff    vref_src vref_ff 10k
+xcomp_ff   tap_ff_hot vref_ff clk ramp_en_ff_hot hold_ff run_ff vdd_comp 0 strongarm
 
 * ----------------------------------------------------------------------------
 * Discharge, output and V1 pre-charged
@@ -78,7 +91,7 @@ set num_threads=1
 save all
 * Gear integration avoids the trapezoidal ringing that swamps nA currents.
 option method=gear
-tran 1n 16u 0 5n
+tran 1n 21u 0 5n
 write stress.raw
 
 * A failed meas keeps the value set here, so every figure built on one fails.
@@ -87,7 +100,6 @@ let tap_ratio = unset
 let idiv_ua = unset
 let idiv_off_na = unset
 let tap_step_error_pct = unset
-let tap_startup_error_pct = unset
 let t_discharge_ns = unset
 let t_discharge_v1_ns = unset
 let idd_off_na = unset
@@ -102,8 +114,6 @@ let iout_off = unset
 let idd_off = unset
 let iout_leak = unset
 let iv1_leak = unset
-let vout_up = unset
-let tap_up = unset
 let t_en_fall = unset
 let t_vout_low = unset
 let t_v1_low = unset
@@ -141,11 +151,29 @@ meas tran iv1_leak  avg i(vv1_leak)  from=14u to=16u
 let ileak_na = -iout_leak * 1e9
 let ileak_v1_na = -iv1_leak * 1e9
 
-* Start-up 0.5 us after the ramp reaches 4.2 V
-meas tran vout_up find v(vout_ramp) at=3u
-meas tran tap_up  find v(tap_ramp)  at=3u
-if vout_up > 4
-  let tap_startup_error_pct = (tap_up / (vout_up * 3 / 14) - 1) * 100
+* Tap error at the first 4.2 V crossing of each enable, against 3/14 of
+* VOUT, printed for tt, ss_cold and ff_hot in turn, first enable ahead of
+* the second. A case that cannot be measured prints 1000 mV, so it fails.
+foreach ramp tt ss_cold ff_hot
+  foreach enable 1 2
+    let t_on = unset
+    let t_cross = unset
+    let v_cross = unset
+    let tap_cross = unset
+    let tap_error_mv = 1000
+    meas tran t_on when v(ramp_en_$ramp)=0.75 rise=$enable
+    if t_on > 0
+      meas tran t_cross when v(vramp_$ramp)=4.2 rise=1 td=$&t_on
+    end
+    if t_cross > t_on
+      meas tran v_cross find v(vramp_$ramp) at=$&t_cross
+      meas tran tap_cross find v(tap_$ramp) at=$&t_cross
+      if v_cross > 4
+        let tap_error_mv = (tap_cross - v_cross * 3 / 14) * 1e3
+      end
+    end
+    echo "tap_error_mv = $&tap_error_mv"
+  end
 end
 
 * Discharge from the EN fall
@@ -163,7 +191,6 @@ echo "tap_ratio = $&tap_ratio"
 echo "idiv_ua = $&idiv_ua"
 echo "idiv_off_na = $&idiv_off_na"
 echo "tap_step_error_pct = $&tap_step_error_pct"
-echo "tap_startup_error_pct = $&tap_startup_error_pct"
 echo "t_discharge_ns = $&t_discharge_ns"
 echo "t_discharge_v1_ns = $&t_discharge_v1_ns"
 echo "idd_off_na = $&idd_off_na"

@@ -50,7 +50,8 @@ vdd   vdd  0  pwl(0 0 100n {vdd})
 vclk  clk_src  0  pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
 rclk  clk_src  clk  500
 
-vref  vref_src  0  0.9
+.param vref_v = 0.9
+vref  vref_src  0  {vref_v}
 rref  vref_src  vref  10k
 
 vrst  rst_src  0  pwl(0 0 {t_rst} 0 {t_rst+t_edge} {vdd})

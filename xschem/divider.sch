@@ -17,6 +17,24 @@ T {String, 3 units below the tap} 980 -560 0 0 0.3 0.3 {}
 T {Compensation above the tap} 980 -340 0 0 0.3 0.3 {}
 T {Compensation below the tap} 980 -120 0 0 0.3 0.3 {}
 T {Wire load} 2180 -300 0 0 0.3 0.3 {}
+T {Enable on VDD} 160 -380 0 0 0.3 0.3 {}
+T {Low-voltage switch} 400 -380 0 0 0.3 0.3 {}
+T {Tap clamp} 720 -380 0 0 0.3 0.3 {}
+T {M7 conducts only above its threshold
+(about 1.2 V at ss_cold), and with the
+string open the lower units drained the
+tap until it did. M10 carries the string
+from VOUT = 0 up to where M7 takes over.
+It sits in its own p-well, tied to TOP to
+avoid body effect, in a deep n-well at
+VOUT. cj_pw is that p-well junction
+(about 64 um2), linear until layout.} 380 -100 0 0 0.2 0.2 {}
+T {M11 holds the tap at VSS while EN is
+low, so a re-enable starts from rest.
+Without it the string's stored charge
+left the tap tens of mV off 1 us after
+a disable. L = 2 keeps its leakage at
+ff_hot off the tap.} 700 -100 0 0 0.2 0.2 {}
 T {Pull-downs of 2/0.5 overpower the
 0.42/2 pull-ups with 1.62 V of gate
 drive against 4.4 V on the PMOS.} 380 -500 0 0 0.2 0.2 {}
@@ -32,12 +50,13 @@ and 1.0 pF). C_top sits on VOUT so the
 tap follows the ripple before the
 switch conducts. Bottom plates face
 VOUT and VSS.} 2180 -120 0 0 0.2 0.2 {}
-T {C15 adds 59 fF to C_top. The poly
-units carry 15 fF each to the substrate,
-which pulls about 27 fF of charge out
-of the tap per volt of output step and
-left the tap 13% short 100 ns after a
-step without it.} 1380 -260 0 0 0.2 0.2 {}
+T {C15 adds about 62 fF to C_top. It
+supplies the charge that the string's
+substrate capacitance (about 15 fF a
+unit) takes from the tap while VOUT
+ramps. Its size is set on the rail's own
+start-up ramps, where one fF moves the
+tap by about 1 mV at the crossing.} 1380 -260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -1000 0 0 {name=p1 lab=VOUT}
 C {devices/opin.sym} 60 -960 0 0 {name=p2 lab=TAP}
 C {devices/ipin.sym} 60 -920 0 0 {name=p3 lab=EN}
@@ -290,7 +309,7 @@ C {devices/lab_pin.sym} 1120 -170 0 1 {name=l74 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -200 0 0 {name=C3 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l75 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l76 sig_type=std_logic lab=VOUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -200 0 0 {name=C15 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -200 0 0 {name=C15 model=cap_mim_m3_1 W=5.43 L=5.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l101 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 1320 -170 0 1 {name=l102 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -20 0 0 {name=C4 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
@@ -331,3 +350,80 @@ m=1
 value=20f}
 C {devices/lab_pin.sym} 2200 -230 0 1 {name=l99 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 2200 -170 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=M8
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l112 sig_type=std_logic lab=EN_N}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l113 sig_type=std_logic lab=EN_H}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -180 0 0 {name=M9
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -210 0 1 {name=l114 sig_type=std_logic lab=EN_H}
+C {devices/lab_pin.sym} 220 -180 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 -180 0 0 {name=l116 sig_type=std_logic lab=EN_N}
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 -300 0 0 {name=M10
+L=0.5
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 -330 0 1 {name=l118 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 460 -300 0 1 {name=l119 sig_type=std_logic lab=TOP}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l120 sig_type=std_logic lab=EN_H}
+C {devices/lab_pin.sym} 460 -270 0 1 {name=l121 sig_type=std_logic lab=TOP}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 -300 0 0 {name=M11
+L=2
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -330 0 1 {name=l122 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 780 -300 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 -300 0 0 {name=l124 sig_type=std_logic lab=EN_N}
+C {devices/lab_pin.sym} 780 -270 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 440 -160 0 0 {name=cj_pw
+m=1
+value=14f}
+C {devices/lab_pin.sym} 440 -190 0 1 {name=l126 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 440 -130 0 1 {name=l127 sig_type=std_logic lab=TOP}
