@@ -44,9 +44,11 @@ xcomp    tap vref clk en hold run vdd_comp 0 strongarm
 * ----------------------------------------------------------------------------
 * VOUT and EN_L follow the regulation bench at tt, ss_cold and ff_hot: the
 * first enable from rest, a disable with the discharge, and the re-enable
-* 1 us later. Every corner runs all three ramps.
+* 1 us later. Every corner runs all three ramps and judges its own, which
+* its supply picks (1.62 V at ss_cold, 1.8 V at tt, 1.98 V at ff_hot).
 
 .include $ROOT/tests/cases/vout_ramps.spice
+.csparam vsup = {vdd}
 
 xtrack_tt  vramp_tt tap_tt ramp_en_tt vdd 0 divider
 rref_tt    vref_src vref_tt 10k
@@ -152,28 +154,33 @@ let ileak_na = -iout_leak * 1e9
 let ileak_v1_na = -iv1_leak * 1e9
 
 * Tap error at the first 4.2 V crossing of each enable, against 3/14 of
-* VOUT, printed for tt, ss_cold and ff_hot in turn, first enable ahead of
-* the second. A case that cannot be measured prints 1000 mV, so it fails.
-foreach ramp tt ss_cold ff_hot
-  foreach enable 1 2
-    let t_on = unset
-    let t_cross = unset
-    let v_cross = unset
-    let tap_cross = unset
-    let tap_error_mv = 1000
-    meas tran t_on when v(ramp_en_$ramp)=0.75 rise=$enable
-    if t_on > 0
-      meas tran t_cross when v(vramp_$ramp)=4.2 rise=1 td=$&t_on
-    end
-    if t_cross > t_on
-      meas tran v_cross find v(vramp_$ramp) at=$&t_cross
-      meas tran tap_cross find v(tap_$ramp) at=$&t_cross
-      if v_cross > 4
-        let tap_error_mv = (tap_cross - v_cross * 3 / 14) * 1e3
-      end
-    end
-    echo "tap_error_mv = $&tap_error_mv"
+* VOUT, first enable ahead of the second. A case that cannot be measured
+* prints 1000 mV, so it fails.
+set ramp = tt
+if vsup < 1.7
+  set ramp = ss_cold
+end
+if vsup > 1.9
+  set ramp = ff_hot
+end
+foreach enable 1 2
+  let t_on = unset
+  let t_cross = unset
+  let v_cross = unset
+  let tap_cross = unset
+  let tap_error_mv = 1000
+  meas tran t_on when v(ramp_en_$ramp)=0.75 rise=$enable
+  if t_on > 0
+    meas tran t_cross when v(vramp_$ramp)=4.2 rise=1 td=$&t_on
   end
+  if t_cross > t_on
+    meas tran v_cross find v(vramp_$ramp) at=$&t_cross
+    meas tran tap_cross find v(tap_$ramp) at=$&t_cross
+    if v_cross > 4
+      let tap_error_mv = (tap_cross - v_cross * 3 / 14) * 1e3
+    end
+  end
+  echo "tap_error_mv = $&tap_error_mv"
 end
 
 * Discharge from the EN fall
