@@ -20,6 +20,12 @@ T {Wire load} 2180 -300 0 0 0.3 0.3 {}
 T {Enable on VDD} 160 -380 0 0 0.3 0.3 {}
 T {Low-voltage switch} 400 -380 0 0 0.3 0.3 {}
 T {Tap clamp} 720 -380 0 0 0.3 0.3 {}
+T {Top clamp} 720 80 0 0 0.3 0.3 {}
+T {M12 pulls TOP to VSS while EN is low.
+The discharge switch empties VOUT faster
+than the string empties TOP, which rose
+0.54 V above VOUT at tt and forward-biased
+M7's drain and M10's p-well.} 700 240 0 0 0.2 0.2 {}
 T {M7 conducts only above its threshold
 (about 1.2 V at ss_cold), and with the
 string open the lower units drained the
@@ -422,6 +428,24 @@ C {devices/lab_pin.sym} 780 -330 0 1 {name=l122 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 780 -300 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 -300 0 0 {name=l124 sig_type=std_logic lab=EN_N}
 C {devices/lab_pin.sym} 780 -270 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 160 0 0 {name=M12
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 130 0 1 {name=l140 sig_type=std_logic lab=TOP}
+C {devices/lab_pin.sym} 780 160 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 160 0 0 {name=l142 sig_type=std_logic lab=EN_N}
+C {devices/lab_pin.sym} 780 190 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 440 -160 0 0 {name=cj_pw
 m=1
 value=14f}
