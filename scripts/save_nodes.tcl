@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# save_nodes.tcl  .save list of every MOS terminal of a testbench
+# save_nodes.tcl  .save list of every MOS and diode terminal of a bench
 # ----------------------------------------------------------------------------
-# Generator of build/stress/BENCH.save. The stress figures need every node
-# that a MOS touches, and nothing else is saved, so the run stays small.
+# Generator of build/stress/BENCH.save. The stress and well figures need
+# every node that a MOS or a junction diode touches, and nothing else is
+# saved, so the run stays small.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
@@ -48,13 +49,16 @@ puts $fh ".include $library"
 puts $fh [join [lrange $lines 1 end] \n]
 close $fh
 
-if {[catch {stress::devices $flat} devices]} {
-    puts stderr "save_nodes: $devices"
+if {[catch {
+    set devices [stress::devices $flat]
+    set junctions [stress::junctions $flat]
+} message]} {
+    puts stderr "save_nodes: $message"
     exit 1
 }
 set nodes [dict create]
-foreach device $devices {
-    foreach node [lrange $device 2 5] {
+foreach device [concat $devices $junctions] {
+    foreach node [lrange $device 2 end] {
         if {$node ne "0"} { dict set nodes $node 1 }
     }
 }
@@ -69,4 +73,5 @@ while {[llength $words] > 0} {
     set words [lrange $words 8 end]
 }
 close $fh
-puts "save_nodes: $bench, [llength $devices] MOS, [dict size $nodes] nodes"
+puts "save_nodes: $bench, [llength $devices] MOS, [llength $junctions] junction diodes,\
+    [dict size $nodes] nodes"

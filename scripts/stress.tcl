@@ -22,7 +22,12 @@ namespace eval stress {
     variable passives {
         sky130_fd_pr__cap_mim_m3_1       sky130_fd_pr__cap_mim_m3_2
         sky130_fd_pr__res_xhigh_po*      sky130_fd_pr__res_high_po*
-        sky130_fd_pr__res_generic_*      sky130_fd_pr__diode_*
+        sky130_fd_pr__res_generic_*
+    }
+    # Kit junction diodes, anode first
+    variable junctions {
+        sky130_fd_pr__model__parasitic__diode_*
+        sky130_fd_pr__diode_*
     }
 }
 
@@ -143,13 +148,23 @@ proc stress::instance {words} {
 # Flattening
 # ----------------------------------------------------------------------------
 
-# Every kit MOS under the top level: {path class d g s b} with the nodes
-# named as ngspice names them in the saved vectors.
-proc stress::devices {path} {
+# Every kit MOS and junction diode under the top level, as {path class d g
+# s b} and {path junction anode cathode}, with the nodes named as ngspice
+# names them in the saved vectors.
+proc stress::flatten {path} {
     lassign [parse $path] subckts top
     set found {}
     foreach words $top {
         expand $subckts $words "" {} found 0
+    }
+    return $found
+}
+
+# Every kit MOS under the top level.
+proc stress::devices {path} {
+    set found {}
+    foreach entry [flatten $path] {
+        if {[lindex $entry 1] ne "junction"} { lappend found $entry }
     }
     if {[llength $found] == 0} {
         error "stress: $path holds no MOS of a known class"
@@ -157,12 +172,26 @@ proc stress::devices {path} {
     return $found
 }
 
-# Class of a kit MOS, "passive" for a kit device without one, "" otherwise.
+# Every kit junction diode under the top level.
+proc stress::junctions {path} {
+    set found {}
+    foreach entry [flatten $path] {
+        if {[lindex $entry 1] eq "junction"} { lappend found $entry }
+    }
+    return $found
+}
+
+# Class of a kit MOS, "junction" for a kit diode, "passive" for another kit
+# device without a MOS inside, "" otherwise.
 proc stress::class_of {model} {
     variable classes
     variable passives
+    variable junctions
     dict for {class models} $classes {
         if {$model in $models} { return $class }
+    }
+    foreach pattern $junctions {
+        if {[string match $pattern $model]} { return junction }
     }
     foreach pattern $passives {
         if {[string match $pattern $model]} { return passive }
@@ -191,6 +220,13 @@ proc stress::expand {subckts words prefix map foundVar depth} {
     }
     set class [class_of $model]
     if {$class eq "passive"} return
+    if {$class eq "junction"} {
+        if {[llength $local] != 2} {
+            error "stress: diode $prefix$name has [llength $local] terminals"
+        }
+        lappend found [list $prefix$name junction {*}$local]
+        return
+    }
     if {$class ne ""} {
         if {[llength $local] != 4} {
             error "stress: MOS $prefix$name has [llength $local] terminals"
@@ -217,10 +253,16 @@ proc stress::expand {subckts words prefix map foundVar depth} {
 # MOS count of the simulated netlist
 # ----------------------------------------------------------------------------
 
-# MOS instances in ngspice's own expanded listing of the netlist, which is
-# parsed and not simulated. Each kit MOS is a subcircuit around one M line,
-# so the instance path of that subcircuit is returned for each M line.
+# MOS instances in ngspice's own expanded listing of the netlist.
 proc stress::listed_mos {path} {
+    return [dict get [listed $path] mos]
+}
+
+# MOS and diode instances in ngspice's own expanded listing of the netlist,
+# which is parsed and not simulated, as a dict with the keys mos and
+# junction. Each kit MOS or diode is a subcircuit around one M or D line,
+# so the instance path of that subcircuit is returned for each such line.
+proc stress::listed {path} {
     if {![file exists $path]} {
         error "stress: netlist file $path is missing"
     }
@@ -271,7 +313,7 @@ proc stress::listed_mos {path} {
         error "stress: ngspice could not list $path\n[string range $log end-2000 end]"
     }
 
-    set found {}
+    set found [dict create mos {} junction {}]
     set lines 0
     set fh [open $listing]
     try {
@@ -279,12 +321,13 @@ proc stress::listed_mos {path} {
             if {![regexp {^\s*\d+ : (\S+)} $line -> name]} continue
             incr lines
             set name [string tolower $name]
-            if {[string index $name 0] ne "m"} continue
-            if {[string match m.* $name]} {
+            set letter [string index $name 0]
+            if {$letter ni {m d}} continue
+            if {[string match $letter.* $name]} {
                 set name [string range $name 2 end]
                 set name [string range $name 0 [string last . $name]-1]
             }
-            lappend found $name
+            dict lappend found [expr {$letter eq "m" ? "mos" : "junction"}] $name
         }
     } finally {
         close $fh
@@ -296,8 +339,9 @@ proc stress::listed_mos {path} {
     return $found
 }
 
-# Fails unless the MOS found by the reader are those that ngspice lists.
-proc stress::check_count {devices listed} {
+# Fails unless the MOS (or diodes) found by the reader are those that
+# ngspice lists.
+proc stress::check_count {devices listed {noun MOS} {figures "the stress figures cover"}} {
     set names {}
     foreach device $devices { lappend names [lindex $device 0] }
     set names [lsort $names]
@@ -305,7 +349,7 @@ proc stress::check_count {devices listed} {
     if {$names eq $listed} {
         return [llength $names]
     }
-    set message "stress: ngspice lists [llength $listed] MOS, the stress figures cover [llength $names]"
+    set message "stress: ngspice lists [llength $listed] $noun, $figures [llength $names]"
     set unseen {}
     foreach name $listed {
         if {$name ni $names} { lappend unseen $name }
@@ -373,14 +417,14 @@ proc stress::script {devices raw script_path} {
     return $order
 }
 
-# Runs the script and returns a dict from each node pair to {value time}.
-proc stress::run {order script_path} {
+# Runs the script and returns a dict from each measured key to {value time}.
+proc stress::run {order script_path {label pair}} {
     if {[catch {exec ngspice -b $script_path 2>@1} log]} {
         error "stress: ngspice failed on $script_path\n[string range $log end-2000 end]"
     }
     set result [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^pair(\d+)\s*=\s*(\S+)\s+at=\s*(\S+)} $line -> index value at]} {
+        if {[regexp "^$label\\s*(\\d+)\\s*=\\s*(\\S+)\\s+at=\\s*(\\S+)" $line -> index value at]} {
             if {![string is double -strict $value] || ![string is double -strict $at]} {
                 error "stress: ngspice printed '$line'"
             }
@@ -392,7 +436,8 @@ proc stress::run {order script_path} {
         foreach key $order {
             if {![dict exists $result $key]} { lappend missing "{$key}" }
         }
-        error "stress: ngspice measured [dict size $result] of [llength $order] node pairs,\
+        set noun [expr {$label eq "pair" ? "node pairs" : "diodes"}]
+        error "stress: ngspice measured [dict size $result] of [llength $order] $noun,\
             not [join [lrange $missing 0 4] {, }]"
     }
     return $result
@@ -412,6 +457,62 @@ proc stress::measure_raws {devices raws} {
         }
     }
     return $measured
+}
+
+# Writes an ngspice script that loads the raw file and prints the largest
+# anode-minus-cathode voltage over time of every junction diode, each with
+# a vector of its own.
+proc stress::forward_script {junctions raw script_path} {
+    set fh [open $script_path w]
+    puts $fh "* junction forward bias"
+    puts $fh "rdummy dummy 0 1"
+    puts $fh ".control"
+    puts $fh "set num_threads=1"
+    puts $fh "load $raw"
+    set index 0
+    set order {}
+    foreach junction $junctions {
+        lassign $junction name class anode cathode
+        incr index
+        puts $fh "let f$index = [vector $anode]-[vector $cathode]"
+        puts $fh "meas tran fwd$index max f$index"
+        puts $fh "unlet f$index"
+        lappend order $name
+    }
+    puts $fh "quit 0"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    return $order
+}
+
+# Largest forward bias of each diode over several raw files: a dict from
+# each diode to {value time raw}.
+proc stress::forward_raws {junctions raws} {
+    set measured [dict create]
+    foreach raw $raws {
+        set script [file rootname $raw]_junctions.sp
+        set order [forward_script $junctions $raw $script]
+        dict for {name entry} [run $order $script fwd] {
+            lassign $entry value at
+            if {![dict exists $measured $name] || $value > [lindex [dict get $measured $name] 0]} {
+                dict set measured $name [list $value $at [file tail $raw]]
+            }
+        }
+    }
+    return $measured
+}
+
+# Most forward-biased diode: {value diode time raw}.
+proc stress::worst_junction {measured} {
+    if {[dict size $measured] == 0} {
+        error "stress: no junction diode measured"
+    }
+    set entries {}
+    dict for {name entry} $measured {
+        lappend entries [list [lindex $entry 0] $name {*}[lrange $entry 1 end]]
+    }
+    return [measure::worst $entries max]
 }
 
 # Number of devices of a class.
@@ -469,7 +570,10 @@ proc stress::report {dir {groups {}}} {
         }
         set netlist [file join $dir run.sp]
         set devices [devices $netlist]
-        check_count $devices [listed_mos $netlist]
+        set junctions [junctions $netlist]
+        set listed [listed $netlist]
+        check_count $devices [dict get $listed mos]
+        check_count $junctions [dict get $listed junction] diodes "the well figure covers"
         set measured [measure_raws $devices $raws]
 
         dict for {class label} $labels {
@@ -498,9 +602,17 @@ proc stress::report {dir {groups {}}} {
             }
         }
 
+        if {[llength $junctions] == 0} {
+            puts "well_forward: no junction diode in this bench"
+        } else {
+            lassign [worst_junction [forward_raws $junctions $raws]] value diode at raw
+            puts "well_forward_v = [format %.4g $value]"
+            puts "well_forward_worst: $diode at [format %.6g [expr {$at * 1e9}]] ns in $raw"
+        }
+
         puts "stress_devices: [llength $devices] MOS ([count $devices lv] 1.8 V,\
-            [count $devices hv] g5v0d10v5) as listed by ngspice,\
-            [dict size $measured] node pairs, [llength $raws] raw files"
+            [count $devices hv] g5v0d10v5) and [llength $junctions] junction diodes\
+            as listed by ngspice, [dict size $measured] node pairs, [llength $raws] raw files"
         puts "stress_cpu: [format %.1f [expr {[cpu_seconds] - $start}]] s"
     } finally {
         foreach raw $raws { file delete $raw }

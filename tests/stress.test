@@ -171,7 +171,8 @@ test report-1 {the worst of each class over two raw files, raw files deleted} -b
 stress_lv_worst: x1 ds at 1500 ns in stress2.raw
 stress_hv_v = 4
 stress_hv_worst: x2 ds at 1000 ns in stress.raw
-stress_devices: 2 MOS (1 1.8 V, 1 g5v0d10v5) as listed by ngspice, 5 node pairs, 2 raw files
+well_forward: no junction diode in this bench
+stress_devices: 2 MOS (1 1.8 V, 1 g5v0d10v5) and 0 junction diodes as listed by ngspice, 5 node pairs, 2 raw files
 stress_cpu: * s
 } -result {}
 
@@ -208,7 +209,91 @@ test report-4 {a garbled raw file fails} -setup {
     stress::report $dir
 } -returnCodes error -match glob -result {*measured 0 of 5 node pairs*}
 
-foreach name {stress_runs stress_lv_only stress_no_raw stress_garbled} {
+# ----------------------------------------------------------------------------
+# Junction forward bias
+# ----------------------------------------------------------------------------
+
+set wells [run_folder stress_wells stress_wells.sp]
+cd $wells
+catch {exec ngspice -b run.sp 2>@1}
+cd $here
+file copy [file join $wells stress.raw] [file join $work wells.raw]
+file copy [file join $wells stress2.raw] [file join $work wells2.raw]
+
+test wells-1 {diodes found with anode first, kit MOS apart} -body {
+    set path [file join $wells run.sp]
+    list [stress::junctions $path] [stress::devices $path]
+} -result {{{xd1 junction p n1} {xd2 junction 0 n2}} {{x1 hv p n1 0 0}}}
+
+test wells-2 {largest anode-minus-cathode voltage and its time} -body {
+    set junctions [stress::junctions [file join $wells run.sp]]
+    set script [file join $work wells.sp]
+    set order [stress::forward_script $junctions [file join $work wells.raw] $script]
+    set measured [stress::run $order $script fwd]
+    lmap name {xd1 xd2} {
+        lassign [dict get $measured $name] value at
+        list $name [format %.3f $value] [format %.2e $at]
+    }
+} -result {{xd1 0.300 1.00e-06} {xd2 0.200 1.50e-06}}
+
+test wells-3 {the most forward diode wins in either order} -body {
+    set first  [dict create xa {0.20 1e-6 stress.raw} xb {0.25 2e-6 stress.raw}]
+    set second [dict create xb {0.25 2e-6 stress.raw} xa {0.20 1e-6 stress.raw}]
+    list [lrange [stress::worst_junction $first] 0 1] [lrange [stress::worst_junction $second] 0 1]
+} -result {{0.25 xb} {0.25 xb}}
+
+test wells-4 {a missing raw file fails} -body {
+    set junctions [stress::junctions [file join $wells run.sp]]
+    set script [file join $work wells4.sp]
+    set order [stress::forward_script $junctions [file join $work none.raw] $script]
+    stress::run $order $script fwd
+} -returnCodes error -match glob -result {*measured 0 of 2 diodes*}
+
+test wells-5 {a diode node that cannot be formed fails} -body {
+    set junctions {{xd1 junction p n1} {xd9 junction p nowhere}}
+    set script [file join $work wells5.sp]
+    set order [stress::forward_script $junctions [file join $work wells.raw] $script]
+    stress::run $order $script fwd
+} -returnCodes error -match glob -result {*measured 1 of 2 diodes, not {xd9}}
+
+test wells-6 {the worst diode over two raw files, raw files deleted} -body {
+    stress::report $wells
+    lsort [glob -nocomplain -directory $wells *.raw]
+} -match glob -output {stress_lv: no 1.8 V device in this bench
+stress_hv_v = *
+stress_hv_worst: x1 * in stress*.raw
+well_forward_v = 0.5
+well_forward_worst: xd2 at 1500 ns in stress2.raw
+stress_devices: 1 MOS (0 1.8 V, 1 g5v0d10v5) and 2 junction diodes as listed by ngspice, * node pairs, 2 raw files
+stress_cpu: * s
+} -result {}
+
+test wells-7 {a garbled raw file fails} -setup {
+    set dir [run_folder stress_wells_garbled stress_wells.sp]
+    file copy [file join $work wells.raw] [file join $dir stress.raw]
+    set fh [open [file join $dir stress2.raw] w]
+    puts $fh "Title: garbled\nValues:\n0 1 2"
+    close $fh
+} -body {
+    stress::report $dir
+} -returnCodes error -match glob -result {*measured 0 of*}
+
+test wells-8 {a diode that the reader misses fails the count} -setup {
+    set dir [run_folder stress_wells_unread stress_wells.sp]
+    set fh [open [file join $dir run.sp]]
+    set text [read $fh]
+    close $fh
+    regsub -line {^(xd2 .*)$} $text "\\1\nd9 p 0 dstub" text
+    set fh [open [file join $dir run.sp] w]
+    puts -nonewline $fh $text
+    close $fh
+    file copy [file join $work wells.raw] [file join $dir stress.raw]
+} -body {
+    stress::report $dir
+} -returnCodes error -match glob -result {*ngspice lists 3 diodes, the well figure covers 2*only by ngspice: d9*}
+
+foreach name {stress_runs stress_lv_only stress_no_raw stress_garbled stress_wells
+              stress_wells_garbled stress_wells_unread} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 
