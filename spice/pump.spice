@@ -26,6 +26,25 @@ x1      VDD  V1    CK1A  CK1B  FA1  FB1  CK1A  CK1B  VSS  VSS  VSS  doubler
 x2      V1   VOUT  CK2A  CK2B  FA2  FB2  FB1   FA1   FA1  FB1  VSS  doubler
 
 * ----------------------------------------------------------------------------
+* Well junctions
+* ----------------------------------------------------------------------------
+
+* Each stage's p-well and its deep n-well are tied to the stage input, and
+* each stage-2 gate inverter's to its low rail, so the only well junctions
+* are those of the deep n-wells to the substrate. They are the kit's
+* diodes, with the areas and perimeters of the planned layout, and sit
+* here on the doubler's own nets rather than in the doubler, so that LVS
+* of the drawn cell has no device to match for them. The stage-1 gate
+* inverters pull down to VSS and need no isolated well.
+*          anode  cathode  model                                        area       perimeter
+xddnw1     VSS    DNW1     sky130_fd_pr__model__parasitic__diode_ps2dn  area=800   perim=113
+xddnw2     VSS    DNW2     sky130_fd_pr__model__parasitic__diode_ps2dn  area=800   perim=113
+xdinva2    VSS    FA1      sky130_fd_pr__model__parasitic__diode_ps2dn  area=650   perim=102
+xdinvb2    VSS    FB1      sky130_fd_pr__model__parasitic__diode_ps2dn  area=650   perim=102
+rdnw1      DNW1   VDD      200
+rdnw2      DNW2   V1       200
+
+* ----------------------------------------------------------------------------
 * Estimated wiring
 * ----------------------------------------------------------------------------
 
@@ -35,6 +54,9 @@ cw_ck2a  CK2A  VSS  40f
 cw_ck2b  CK2B  VSS  40f
 cw_fa1   FA1   VSS  20f
 cw_fb1   FB1   VSS  20f
-cw_v1    V1    VSS  30f
+* V1 runs from stage 1 to stage 2 and on to the discharge switch, which
+* sits beside the pump, so its whole wire is counted here and not again in
+* the top level.
+cw_v1    V1    VSS  40f
 
 .ends pump

@@ -56,6 +56,5 @@ cw_en_l   EN_L   VSS  30f
 cw_vddl   VDDL   VSS  50f
 cw_vref   VREF   VSS  15f
 cw_vout   VOUT   VSS  60f
-cw_v1     V1     VSS  40f
 
 .ends truboost

@@ -23,22 +23,21 @@ T {30/0.5 in six fingers, about 250 ohm
 with 2VDD of gate drive} -40 -230 0 0 0.2 0.2 {}
 T {Bulk switches} -40 20 0 0 0.4 0.4 {}
 T {2/0.5. WA follows the higher of FA and VOUT, WB the higher of FB and VOUT.
-MWA3 holds WA at VIN while VOUT is discharged, because WA is also the deep
-n-well around the p-well at VIN and would otherwise float below it.} -40 160 0 0 0.2 0.2 {}
+WA and WB are plain n-wells, so neither needs a switch to VIN.} -40 160 0 0 0.2 0.2 {}
 T {Gate inverters} -40 260 0 0 0.4 0.4 {}
 T {2/0.5 up, 1/0.5 down, each serial gate
 (about 70 fF) switches within 0.5 ns.
 Each NMOS sits in its own p-well and deep
 n-well, both tied to its source LA or LB.} -40 620 0 0 0.2 0.2 {}
 T {Well junctions} 560 200 0 0 0.4 0.4 {}
-T {Junction capacitance at about 2.5 V of reverse bias, from the
-kit's pw2dn and ps2dn diodes with the estimated areas (p-well to
-deep n-well 370 um2, deep n-well to substrate 1910 um2, each
-inverter p-well 650 um2, WB n-well 830 um2). The kit's diode
-models tripled the Newton iterations of the whole-rail run, so
-linear capacitors stand in. They carry no forward current, so a
-forward-biased well would not show in simulation.
-rw_pw and rw_dnw are estimated well resistances.} 560 470 0 0 0.2 0.2 {}
+T {MNA and MNB sit in one p-well whose deep n-well and ring are tied to
+VIN with it, as for the gate inverters, so no p-well to deep n-well
+junction exists. The deep n-well junctions to the substrate are kit
+diodes in the pump, outside this cell, so that LVS of the drawn cell
+has no device to match for them. WA and WB are n-wells in the
+substrate (830 um2 each), and cj_wa and cj_wb stand for their
+junctions at 2.5 V of reverse bias, because the kit's model set has
+no n-well to substrate diode. Neither well falls below VSS.} 560 470 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -600 -460 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -600 -420 0 0 {name=p3 lab=CKA}
@@ -158,24 +157,6 @@ C {lab_pin.sym} 220 70 0 1 {name=l21 sig_type=std_logic lab=WA}
 C {lab_pin.sym} 220 130 0 1 {name=l22 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 180 100 0 0 {name=l23 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 220 100 0 1 {name=l24 sig_type=std_logic lab=WA}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 100 0 0 {name=MWA3
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 420 70 0 1 {name=l25 sig_type=std_logic lab=WA}
-C {lab_pin.sym} 420 130 0 1 {name=l26 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 380 100 0 0 {name=l27 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 420 100 0 1 {name=l28 sig_type=std_logic lab=WA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 100 0 0 {name=MWB1
 L=0.5
 W=2
@@ -302,24 +283,9 @@ C {lab_pin.sym} 1200 -370 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {capa.sym} 1300 -400 0 0 {name=cw_ckb m=1 value=60f}
 C {lab_pin.sym} 1300 -430 0 1 {name=l63 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1300 -370 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {res.sym} 600 300 0 0 {name=rw_pw value=200 m=1}
-C {lab_pin.sym} 600 270 0 1 {name=l65 sig_type=std_logic lab=WA}
-C {lab_pin.sym} 600 330 0 1 {name=l66 sig_type=std_logic lab=WAP}
-C {capa.sym} 600 400 0 0 {name=cj_pw m=1 value=80f}
-C {lab_pin.sym} 600 370 0 1 {name=l67 sig_type=std_logic lab=WAP}
-C {lab_pin.sym} 600 430 0 1 {name=l68 sig_type=std_logic lab=VIN}
-C {res.sym} 800 300 0 0 {name=rw_dnw value=200 m=1}
-C {lab_pin.sym} 800 270 0 1 {name=l69 sig_type=std_logic lab=WA}
-C {lab_pin.sym} 800 330 0 1 {name=l70 sig_type=std_logic lab=WAD}
-C {capa.sym} 800 400 0 0 {name=cj_dnw m=1 value=63f}
-C {lab_pin.sym} 800 370 0 1 {name=l71 sig_type=std_logic lab=WAD}
-C {lab_pin.sym} 800 430 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 400 0 0 {name=cj_la m=1 value=21f}
-C {lab_pin.sym} 1000 370 0 1 {name=l73 sig_type=std_logic lab=LA}
+C {capa.sym} 1000 400 0 0 {name=cj_wa m=1 value=27f}
+C {lab_pin.sym} 1000 370 0 1 {name=l73 sig_type=std_logic lab=WA}
 C {lab_pin.sym} 1000 430 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {capa.sym} 1100 400 0 0 {name=cj_lb m=1 value=21f}
-C {lab_pin.sym} 1100 370 0 1 {name=l75 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 1100 430 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {capa.sym} 1200 400 0 0 {name=cj_wb m=1 value=27f}
 C {lab_pin.sym} 1200 370 0 1 {name=l77 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 1200 430 0 1 {name=l78 sig_type=std_logic lab=VSS}
