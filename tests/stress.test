@@ -47,20 +47,20 @@ test flatten-5 {an instance of an undefined subcircuit fails} -setup {
 } -returnCodes error -match glob -result {*x2 is an instance of mystery, which is neither*}
 
 test flatten-6 {kit cells are expanded, kit passives skipped, model files not read} -setup {
-    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set library [file join $cases kit_cell_library.spice]
     set path [makeFile [join [list "* case" \
         ".include /nowhere/libs.tech/models.spice" \
         ".include $library" \
-        "x1 clk d rst 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1" \
+        "x1 d 0 0 vdd vdd q sky130_fd_sc_hd__buf_1" \
         "xc1 q 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10" \
         "xr1 q d 0 sky130_fd_pr__res_xhigh_po_1p41 L=10" ".end"] \n] kit_cell.sp]
 } -body {
     set devices [stress::devices $path]
     list [llength $devices] [lsort -unique [lmap device $devices {lindex $device 1}]] \
-        [lsearch -inline -index 0 $devices x1.x7]
+        [lsearch -inline -index 0 $devices x1.x2]
 } -cleanup {
     removeFile kit_cell.sp
-} -result {28 lv {x1.x7 lv x1.a_448_47# x1.a_27_47# x1.a_543_47# 0}}
+} -result {4 lv {x1.x2 lv q x1.a_27_47# 0 0}}
 
 test flatten-7 {a kit device of no class fails} -setup {
     set path [makeFile "* case\nx1 a b c sky130_fd_pr__special_nfet_pass\n.end\n" no_class.sp]
