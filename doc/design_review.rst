@@ -15,7 +15,8 @@ the kit's model cards and Liberty, and nothing was simulated at that stage. A
 second reading of the plan added the cases R1 to R3. The first cut was then
 read again with its regulation waveforms, and the rows 15, 17 and 25 come
 from that reading. The rows 16, 18 to 20, 23 and 24 come from the reading
-of the change that put the logic on its own rail. Every fault changed the plan and none eased a
+of the change that put the logic on its own rail, and the rows 26 to 30
+from the reading of the whole rail in the CI run of commit f85bdc9. Every fault changed the plan and none eased a
 requirement.
 
 2. Faults
@@ -368,3 +369,60 @@ the same day on the first cut.
        pump reaches 5.54 V at ff_hot, which is listed as pending
        (doubler_current and regulation benches, schematic, runs of
        2026-12-24).
+   * - 26
+     - The divider's tap sits about 1% low during start-up, so the first
+       hold comes at 4.25 V at ss_cold and the code reads +5.37 cycles
+       there; the string's capacitance, compensation set at tt and a
+       high-side switch that conducts only above its threshold.
+     - high
+     - An NMOS carries the string from VOUT = 0, a clamp holds the tap at
+       VSS and a pull-down holds the string's top at VSS while EN is low,
+       and C15 is set on the rail's own ramps (design failures, entries 56
+       and 57).
+     - tap_error (project row, divider bench on the regulation bench's
+       ramps, both enables, within 1 mV): -0.57 and -0.54 mV at tt, +0.24
+       and +0.18 mV at ss_cold, +0.03 and +0.06 mV at ff_hot. Codes in
+       row 3. The VREF +1 mV run is on the pending list (divider and
+       regulation benches, runs of 2026-12-25).
+   * - 27
+     - The serial PMOS well switches MWA1 and MWA3 share the gate VOUT and
+       conduct together at start-up, and linear well capacitors cannot
+       show a forward-biased well.
+     - high
+     - Each deep n-well is tied to its own p-well at the stage input, so
+       no p-well junction remains and MWA3 goes. The deep n-well
+       junctions are the kit's diodes in the pump netlist (entry 58).
+     - well_forward (project row, regulation bench, whole run, at most
+       0.3 V): 0.024, 0.024 and 0.020 V at tt, ss_cold and ff_hot, worst at
+       stage 2's deep n-well at the first enable (runs of 2026-12-25).
+   * - 28
+     - The V1 droop figure mixes the burst's charge sharing with leakage.
+     - low
+     - None needed. V1's slope while HOLD is high is -0.09, -0.12 and
+       -0.96 mV per us at tt, ss_cold and ff_hot, a few nA on 14 pF. The
+       0.7 V droop figure is a 2 ns dip at stage 2's first transfer.
+     - Least-squares slope over each HOLD-high span of the 0 uA window
+       from the regulation waveforms (scratch script, runs of
+       2026-12-25). V1's wire load is counted once, in the pump.
+   * - 29
+     - The efficiency multiplies VOUT by a typed 50 uA, so a 10 uA run
+       read 114.3%, and the post script keeps a second typed copy of the
+       sequence.
+     - medium
+     - A probe in series with the sink records the load current, and the
+       sequence times and clock period are read from the deck as run
+       (entry 54).
+     - tests/regulation.test: the supply current's sign, the efficiency
+       at two loads, the load windows, the pairing of reads with enables
+       and the CPU line. A 10 uA run at ff_hot reads 21.04% (regulation
+       bench, run of 2026-12-25).
+   * - 30
+     - The regulation bench takes 152,858 time points and CI 67 minutes
+       against 40 planned, make test builds everything, and the schematic
+       generators and the start-up of CI are not Tcl.
+     - medium
+     - The sequence is 4.4 us shorter, the regulator's long resistor
+       strings are simulated as a few segments (entry 55), make test needs
+       no build or PDK, CI builds once, and the generators are Tcl.
+     - 107,232 time points and 14.2 CPU minutes at tt (regulation bench,
+       run of 2026-12-25). CI's wall time is in the README.

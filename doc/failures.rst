@@ -85,6 +85,9 @@ against 24 s of CPU). The kit's n+ to p-well diode was slower still. The
 junctions are reverse biased in normal operation, so the doubler models them
 by their capacitance at about 2.5 V of reverse bias, computed from the
 kit's diodes with the estimated areas.
+Superseded by entry 58: with each deep n-well tied to its own p-well only
+the deep n-well to substrate junctions remain, and as the kit's diodes
+they add no time points.
 
 10. Driver leakage with the rail disabled
 -----------------------------------------
@@ -137,6 +140,8 @@ p-well at 1.8 V, and the stage-2 inverter p-wells at FA1 and FB1 forward
 biased into the shared deep n-well (1.31 V against 1.04 V). MWA3 (VIN to
 WA, gated by VOUT) now holds WA at VIN while VOUT is low, and each
 inverter NMOS sits in its own p-well and deep n-well tied to its source.
+MWA3 was later removed, when the deep n-well was tied to the p-well at
+VIN (entry 58).
 
 15. Model bin failure of nfet_g5v0d10v5
 ---------------------------------------
@@ -650,3 +655,66 @@ and ratio, which LVS merges with the drawn units. That took the 3 us run
 from 196 to 166 s with the same waveform, and the ldo bench's phase
 margins and power-up peak are unchanged (46.46 degrees and 1.566 V at
 worst, runs of 2026-12-25).
+
+56. Divider tap low during start-up
+-----------------------------------
+
+The first hold decisions came while the tap sat 15 to 18 mV below VOUT
+times 3/14, so the code at ss_cold read +2.00 cycles and VOUT overshot to
+4.35 V at tt (CI run of commit 6dc25b0). Run alone on the rail's own
+start-up ramps, the divider showed three causes. The high-side PMOS
+conducts only above about 1 V, and until then the lower units drained the
+tap (21 mV low at tt when the switch took over). After a disable the
+string's stored charge left the tap tens of mV off at the re-enable 1 us
+later. C15, sized on a 100 ns step, was about 3 fF short on the real ramp,
+where one fF moves the tap by about 1 mV. Larger compensation was tried at
+two and three times and made ss_cold worse, because the tap then recovers
+from the switch gap more slowly. An NMOS in its own p-well now carries the
+string from VOUT = 0, a clamp holds the tap at VSS while EN is low, and C15
+is 5.43 um square. The tap error at the first 4.2 V crossing is within
+0.6 mV at every corner and both enables, and the code errors are -0.23 and
+-0.68 cycles at tt and -0.12 and -0.09 at ss_cold (divider and regulation
+benches, runs of 2026-12-25).
+
+57. Divider top above VOUT after a disable
+------------------------------------------
+
+The discharge switch empties VOUT faster than the string empties its top
+node, which then sat up to 0.54 V above VOUT at tt and forward-biased the
+high-side PMOS's drain junction and the new NMOS's p-well (regulation run
+of 2026-12-25). An NMOS now pulls TOP to VSS while EN is low. The tap error
+moved by less than 0.05 mV (divider bench, same day).
+
+58. Stage-2 p-well forward-biased into its deep n-well
+------------------------------------------------------
+
+With the kit's diodes in place of the linear well capacitors and the deep
+n-well tied to the switched PMOS well WA, the stage-2 p-well junction
+reached 0.32 V of forward bias in the first transfers at ss_cold, and the
+run stopped (doubler_current bench). MWA1 (WA to FA) and MWA3 (WA to VIN)
+share the gate VOUT, so both conduct while FA is above VOUT by a threshold
+during start-up. No node inside the doubler tells a start-up transfer from
+the disabled state, and a weak 0.42/8 MWA3 let WA fall further behind V1.
+The kit's p-well diode also cost 13.6 times the time points at the 3.5 V
+level. Each stage's deep n-well is now tied to its own p-well at the stage
+input, as the stage-2 gate inverters' already were, so no p-well junction
+remains, MWA3 is removed and WA is a plain n-well like WB. The deep n-well
+to substrate junctions are the kit's ps2dn diodes in the pump netlist,
+outside the drawn doubler. The largest forward bias over the whole
+regulation run is 0.024 V at every corner, and the pump gives 103.6 uA at
+4.2 V at ss_cold against 114.1 uA before, the extra sidewall capacitance
+being the likely cause (regulation and doubler_current benches, runs of
+2026-12-25).
+
+59. Kit junction diodes stop the transient in forward bias
+----------------------------------------------------------
+
+A single kit pw2dn or ps2dn diode with a perimeter, behind 1 kohm, stops
+ngspice with a time step too small once it is forward-biased by about
+0.27 V at 27 C (0.32 V at -40 C), about half its sidewall built-in
+voltage; with area only it runs (scratch decks of 2026-12-25). A forward
+bias past that point therefore ends a run instead of giving a figure, so
+the well_forward row can only fail, never pass falsely. Every junction
+that remains is reverse-biased in normal operation. The divider's NMOS
+p-well keeps a linear capacitor for the same reason, and the pull-down of
+entry 57 keeps it reverse-biased.

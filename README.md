@@ -59,7 +59,7 @@ Two commands do all the set-up on a machine that has the tools below, and build 
     make sim      # the regulation testbench at the typical corner
     make test     # the measurement scripts' own tests
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `CORNER=ss_cold make sim` runs another corner.
+`make sim` runs the regulation testbench once, without mismatch samples, in about 15 minutes on one core (14.2 CPU minutes of analysis at tt, run of 2026-12-25). `make test` needs no build and no PDK. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `CORNER=ss_cold make sim` runs another corner. `make crossings` runs the block testbenches at the corner crossings, whose results are recorded in the document Corner crossings, and `make schematics` types out the generated schematics again.
 
 ## 4. Tools
 
@@ -71,11 +71,12 @@ The sources are arranged as follows.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge, ldo |
+| `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge, ldo; clkgen, ldo and strongarm are typed out by the Tcl generators in `xschem/generate/` |
 | `spice/` | hand-written levels above the leaves: pump, truboost, the d_cosim wrapper of the counter |
 | `rtl/` | start-up counter in SystemVerilog |
 | `benches/` | ngspice testbenches |
 | `scripts/` | Tcl build steps and measurement scripts |
-| `tests/` | tcltest tests of the measurement scripts, with their synthetic waveforms in `tests/cases/` |
+| `tests/` | tcltest tests of the measurement scripts, with their synthetic waveforms in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
+| `crossings/` | configuration of the corner crossings, run outside CI |
 | `doc/` | design review and design failures |
