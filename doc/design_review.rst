@@ -78,6 +78,11 @@ the same day on the first cut.
        and +1.15 at ss_cold and -1.13 and -0.05 at ff_hot, against ±2
        (regulation bench, schematic, runs of 2026-12-24). The first cut
        missed at ss_cold (+5.37 and +2.86).
+       With the divider tracking the start-up ramp (row 26) and the kit's
+       junction diodes in the pump, the code errors were -0.31 and -1.17
+       cycles at tt, -0.41 and -0.10 at ss_cold and +0.11 and -0.28 at
+       ff_hot, at 36.6, 3.1 and 57.8 mV a cycle (regulation bench,
+       schematic, signoff sim runs of 2026-12-25).
    * - 4
      - Kickback moves VREF behind 10 kΩ by about 20 mV, always early.
      - high
@@ -425,4 +430,5 @@ the same day on the first cut.
        strings are simulated as a few segments (entry 55), make test needs
        no build or PDK, CI builds once, and the generators are Tcl.
      - 107,232 time points and 14.2 CPU minutes at tt (regulation bench,
-       run of 2026-12-25). CI's wall time is in the README.
+       run of 2026-12-25). CI took 51.2 minutes against the 45 aimed at
+       (CI run of commit 487f22f), which stays on the pending list.
