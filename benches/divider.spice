@@ -42,12 +42,74 @@ xcomp    tap vref clk en hold run vdd_comp 0 strongarm
 * ----------------------------------------------------------------------------
 * Divider, tracking the rail's own start-up
 * ----------------------------------------------------------------------------
-* VOUT and EN_L follow the regulation bench at tt, ss_cold and ff_hot: the
-* first enable from rest, a disable with the discharge, and the re-enable
-* 1 us later. Every corner runs all three ramps and judges its own, which
-* its supply picks (1.62 V at ss_cold, 1.8 V at tt, 1.98 V at ff_hot).
+* VOUT and EN_L follow the rail at tt, ss_cold and ff_hot: the first enable
+* from rest, a disable with the discharge, and the re-enable 1 us later.
+* Every corner runs all three ramps and judges its own, which its supply
+* picks (1.62 V at ss_cold, 1.8 V at tt, 1.98 V at ff_hot).
+*
+* Each ramp is VOUT against the time since its EN_L edge, read at these
+* points off the regulation bench's first start-up at that corner (schematic,
+* runs of 2026-12-25), with the pump's steps and the ripple after the first
+* HOLD left out. Both enables take the same ramp, and the discharge takes
+* the rail from its level to 0 V.
 
-.include $ROOT/tests/cases/vout_ramps.spice
+.param t_ramp_on1  = 500n
+.param t_ramp_off1 = 4500n
+.param t_ramp_on2  = 5500n
+.param t_ramp_off2 = 8500n
+
+*          time since EN_L (us) and VOUT (V)
+.func rise_tt(x) {pwl(x*1e6,
++          0,    0.000,  0.02, 0.040,  0.05, 0.211,  0.1,  0.495,
++          0.2,  1.079,  0.3,  1.679,  0.4,  2.265,  0.5,  2.842,
++          0.6,  3.347,  0.7,  3.766,  0.75, 3.933,  0.8,  4.103,
++          0.85, 4.231,  0.875,4.293,  0.9,  4.306,  1.0,  4.350,
++          1.5,  4.220,  100,  4.220)}
+.func fall_tt(x) {pwl(x*1e6,
++          0,    4.220,  0.01, 4.020,  0.02, 3.738,  0.04, 3.266,
++          0.06, 2.866,  0.1,  2.029,  0.15, 0.988,  0.2,  0.200,
++          0.25, 0.014,  0.3,  0.000,  100,  0.000)}
+
+.func rise_ss(x) {pwl(x*1e6,
++          0,    0.000,  0.02, 0.022,  0.05, 0.103,  0.1,  0.288,
++          0.2,  0.618,  0.3,  0.989,  0.4,  1.356,  0.5,  1.728,
++          0.6,  2.077,  0.7,  2.448,  0.8,  2.777,  0.9,  3.084,
++          1.0,  3.351,  1.1,  3.575,  1.2,  3.764,  1.3,  3.918,
++          1.4,  4.035,  1.5,  4.120,  1.6,  4.181,  1.65, 4.202,
++          1.7,  4.223,  2.0,  4.200,  100,  4.200)}
+.func fall_ss(x) {pwl(x*1e6,
++          0,    4.200,  0.01, 4.114,  0.02, 3.928,  0.04, 3.526,
++          0.06, 3.198,  0.1,  2.560,  0.15, 1.759,  0.2,  1.015,
++          0.25, 0.341,  0.3,  0.029,  0.4,  0.000,  100,  0.000)}
+
+.func rise_ff(x) {pwl(x*1e6,
++          0,    0.000,  0.02, 0.063,  0.05, 0.318,  0.1,  0.739,
++          0.2,  1.565,  0.3,  2.388,  0.4,  3.173,  0.5,  3.796,
++          0.55, 4.062,  0.6,  4.298,  0.8,  4.337,  1.2,  4.250,
++          100,  4.250)}
+.func fall_ff(x) {pwl(x*1e6,
++          0,    4.250,  0.01, 3.985,  0.02, 3.621,  0.04, 3.101,
++          0.06, 2.640,  0.1,  1.657,  0.15, 0.598,  0.2,  0.067,
++          0.25, 0.007,  0.3,  0.000,  100,  0.000)}
+
+bramp_tt  vramp_tt      0  v = time < t_ramp_on1 ? 0 : time < t_ramp_off1 ? rise_tt(time - t_ramp_on1)
++         : time < t_ramp_on2 ? fall_tt(time - t_ramp_off1) : time < t_ramp_off2 ? rise_tt(time - t_ramp_on2)
++         : fall_tt(time - t_ramp_off2)
+bramp_ss  vramp_ss_cold 0  v = time < t_ramp_on1 ? 0 : time < t_ramp_off1 ? rise_ss(time - t_ramp_on1)
++         : time < t_ramp_on2 ? fall_ss(time - t_ramp_off1) : time < t_ramp_off2 ? rise_ss(time - t_ramp_on2)
++         : fall_ss(time - t_ramp_off2)
+bramp_ff  vramp_ff_hot  0  v = time < t_ramp_on1 ? 0 : time < t_ramp_off1 ? rise_ff(time - t_ramp_on1)
++         : time < t_ramp_on2 ? fall_ff(time - t_ramp_off1) : time < t_ramp_off2 ? rise_ff(time - t_ramp_on2)
++         : fall_ff(time - t_ramp_off2)
+
+* EN_L of the three ramps, 0.5 ns edges
+vramp_en  ramp_en_src 0  pwl(0 0
++         {t_ramp_on1}  0 {t_ramp_on1+0.5n}  {vddl} {t_ramp_off1} {vddl} {t_ramp_off1+0.5n} 0
++         {t_ramp_on2}  0 {t_ramp_on2+0.5n}  {vddl} {t_ramp_off2} {vddl} {t_ramp_off2+0.5n} 0)
+rramp_tt  ramp_en_src ramp_en_tt      500
+rramp_ss  ramp_en_src ramp_en_ss_cold 500
+rramp_ff  ramp_en_src ramp_en_ff_hot  500
+
 .csparam vsup = {vdd}
 
 xtrack_tt  vramp_tt tap_tt ramp_en_tt vdd 0 divider
