@@ -58,7 +58,8 @@ if {[catch {
 }
 set nodes [dict create]
 foreach device [concat $devices $junctions] {
-    foreach node [lrange $device 2 end] {
+    # Terminals only, a MOS entry ends with its polarity
+    foreach node [lrange $device 2 5] {
         if {$node ne "0"} { dict set nodes $node 1 }
     }
 }

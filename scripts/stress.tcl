@@ -149,8 +149,8 @@ proc stress::instance {words} {
 # ----------------------------------------------------------------------------
 
 # Every kit MOS and junction diode under the top level, as {path class d g
-# s b} and {path junction anode cathode}, with the nodes named as ngspice
-# names them in the saved vectors.
+# s b polarity} and {path junction anode cathode}, with the nodes named as
+# ngspice names them in the saved vectors and the polarity n or p.
 proc stress::flatten {path} {
     lassign [parse $path] subckts top
     set found {}
@@ -202,6 +202,13 @@ proc stress::class_of {model} {
     return ""
 }
 
+# n or p from the kit's MOS model name.
+proc stress::polarity {model} {
+    if {[string match *nfet_* $model]} { return n }
+    if {[string match *pfet_* $model]} { return p }
+    error "stress: MOS model $model is neither nfet nor pfet"
+}
+
 proc stress::expand {subckts words prefix map foundVar depth} {
     upvar 1 $foundVar found
     if {$depth > 16} {
@@ -231,7 +238,7 @@ proc stress::expand {subckts words prefix map foundVar depth} {
         if {[llength $local] != 4} {
             error "stress: MOS $prefix$name has [llength $local] terminals"
         }
-        lappend found [list $prefix$name $class {*}$local]
+        lappend found [list $prefix$name $class {*}$local [polarity $model]]
         return
     }
     if {![dict exists $subckts $model]} {
@@ -376,12 +383,17 @@ proc stress::vector {node} {
     return "v($node)"
 }
 
-# Every node pair that some MOS sees, each sorted.
-proc stress::pairs {devices} {
+# Every node pair that some MOS or kit diode sees, each sorted.
+proc stress::pairs {entries} {
     set pairs [dict create]
-    foreach device $devices {
-        lassign $device name class d g s b
-        foreach {x y} [list $d $g $d $s $d $b $g $s $g $b $s $b] {
+    foreach entry $entries {
+        if {[lindex $entry 1] eq "junction"} {
+            set nodes [lrange $entry 2 3]
+        } else {
+            lassign $entry name class d g s b
+            set nodes [list $d $g $d $s $d $b $g $s $g $b $s $b]
+        }
+        foreach {x y} $nodes {
             if {$x eq $y} continue
             dict set pairs [lsort [list $x $y]] 1
         }
@@ -390,10 +402,11 @@ proc stress::pairs {devices} {
 }
 
 # Writes an ngspice script that loads the raw file and prints the largest
-# difference over time of every node pair that some MOS sees. Each pair has
-# a vector of its own: a vector that cannot be formed then leaves its pair
-# unmeasured, where a shared one would repeat the previous pair's figure.
-proc stress::script {devices raw script_path} {
+# and the smallest signed difference over time of every node pair, the
+# first node of the pair minus the second. Each pair has a vector of its
+# own: a vector that cannot be formed then leaves its pair unmeasured,
+# where a shared one would repeat the previous pair's figures.
+proc stress::script {entries raw script_path} {
     set fh [open $script_path w]
     puts $fh "* node pair stress"
     puts $fh "rdummy dummy 0 1"
@@ -402,11 +415,12 @@ proc stress::script {devices raw script_path} {
     puts $fh "load $raw"
     set index 0
     set order {}
-    foreach key [pairs $devices] {
+    foreach key [pairs $entries] {
         lassign $key x y
         incr index
-        puts $fh "let d$index = abs([vector $x]-[vector $y])"
-        puts $fh "meas tran pair$index max d$index"
+        puts $fh "let d$index = [vector $x]-[vector $y]"
+        puts $fh "meas tran high$index max d$index"
+        puts $fh "meas tran low$index min d$index"
         puts $fh "unlet d$index"
         lappend order $key
     }
@@ -417,102 +431,140 @@ proc stress::script {devices raw script_path} {
     return $order
 }
 
-# Runs the script and returns a dict from each measured key to {value time}.
-proc stress::run {order script_path {label pair}} {
+# Runs the script and returns a dict from each pair to {high time low time}.
+proc stress::run {order script_path} {
     if {[catch {exec ngspice -b $script_path 2>@1} log]} {
         error "stress: ngspice failed on $script_path\n[string range $log end-2000 end]"
     }
-    set result [dict create]
+    set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp "^$label\\s*(\\d+)\\s*=\\s*(\\S+)\\s+at=\\s*(\\S+)" $line -> index value at]} {
+        if {[regexp {^(high|low)(\d+)\s*=\s*(\S+)\s+at=\s*(\S+)} $line -> side index value at]} {
             if {![string is double -strict $value] || ![string is double -strict $at]} {
                 error "stress: ngspice printed '$line'"
             }
-            dict set result [lindex $order $index-1] [list $value $at]
+            dict set found $index $side [list $value $at]
         }
     }
-    if {[dict size $result] != [llength $order]} {
-        set missing {}
-        foreach key $order {
-            if {![dict exists $result $key]} { lappend missing "{$key}" }
+    set result [dict create]
+    set missing {}
+    set index 0
+    foreach key $order {
+        incr index
+        if {![dict exists $found $index high] || ![dict exists $found $index low]} {
+            lappend missing "{$key}"
+            continue
         }
-        set noun [expr {$label eq "pair" ? "node pairs" : "diodes"}]
-        error "stress: ngspice measured [dict size $result] of [llength $order] $noun,\
+        dict set result $key [concat [dict get $found $index high] [dict get $found $index low]]
+    }
+    if {[llength $missing] > 0} {
+        error "stress: ngspice measured [dict size $result] of [llength $order] node pairs,\
             not [join [lrange $missing 0 4] {, }]"
     }
     return $result
 }
 
-# Largest of several raw files: a dict from each pair to {value time raw}.
-proc stress::measure_raws {devices raws} {
+# Extremes over several raw files: a dict from each pair to {high time raw
+# low time raw}.
+proc stress::measure_raws {entries raws} {
     set measured [dict create]
     foreach raw $raws {
         set script [file rootname $raw]_pairs.sp
-        set order [script $devices $raw $script]
+        set order [script $entries $raw $script]
+        set name [file tail $raw]
         dict for {key entry} [run $order $script] {
-            lassign $entry value at
-            if {![dict exists $measured $key] || $value > [lindex [dict get $measured $key] 0]} {
-                dict set measured $key [list $value $at [file tail $raw]]
+            lassign $entry high high_at low low_at
+            if {![dict exists $measured $key]} {
+                dict set measured $key [list $high $high_at $name $low $low_at $name]
+                continue
             }
+            set kept [dict get $measured $key]
+            if {$high > [lindex $kept 0]} {
+                set kept [lreplace $kept 0 2 $high $high_at $name]
+            }
+            if {$low < [lindex $kept 3]} {
+                set kept [lreplace $kept 3 5 $low $low_at $name]
+            }
+            dict set measured $key $kept
         }
     }
     return $measured
 }
 
-# Writes an ngspice script that loads the raw file and prints the largest
-# anode-minus-cathode voltage over time of every junction diode, each with
-# a vector of its own.
-proc stress::forward_script {junctions raw script_path} {
-    set fh [open $script_path w]
-    puts $fh "* junction forward bias"
-    puts $fh "rdummy dummy 0 1"
-    puts $fh ".control"
-    puts $fh "set num_threads=1"
-    puts $fh "load $raw"
-    set index 0
-    set order {}
-    foreach junction $junctions {
-        lassign $junction name class anode cathode
-        incr index
-        puts $fh "let f$index = [vector $anode]-[vector $cathode]"
-        puts $fh "meas tran fwd$index max f$index"
-        puts $fh "unlet f$index"
-        lappend order $name
+# Largest V(x) - V(y) over time of a measured pair: {value time raw}.
+proc stress::difference {measured x y} {
+    set key [lsort [list $x $y]]
+    if {![dict exists $measured $key]} {
+        error "stress: node pair {$key} was not measured"
     }
-    puts $fh "quit 0"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
-    return $order
+    lassign [dict get $measured $key] high high_at high_raw low low_at low_raw
+    if {[lindex $key 0] eq $x} {
+        return [list $high $high_at $high_raw]
+    }
+    return [list [expr {-$low}] $low_at $low_raw]
 }
 
-# Largest forward bias of each diode over several raw files: a dict from
-# each diode to {value time raw}.
-proc stress::forward_raws {junctions raws} {
-    set measured [dict create]
-    foreach raw $raws {
-        set script [file rootname $raw]_junctions.sp
-        set order [forward_script $junctions $raw $script]
-        dict for {name entry} [run $order $script fwd] {
-            lassign $entry value at
-            if {![dict exists $measured $name] || $value > [lindex [dict get $measured $name] 0]} {
-                dict set measured $name [list $value $at [file tail $raw]]
+# Largest |V(x) - V(y)| over time of a measured pair: {value time raw}.
+proc stress::magnitude {measured x y} {
+    set forward [difference $measured $x $y]
+    set backward [difference $measured $y $x]
+    if {[lindex $backward 0] > [lindex $forward 0]} {
+        return $backward
+    }
+    return $forward
+}
+
+# Every junction of the MOS and kit diodes as {device sides p n}, p side
+# first, so that V(p) - V(n) is its forward bias. An NMOS has its p-type
+# bulk against its drain and source, a PMOS its p+ drain and source against
+# its n-type bulk. A junction with both sides on one node never carries a
+# bias and is left out.
+proc stress::junction_sides {entries} {
+    set found {}
+    foreach entry $entries {
+        lassign $entry name class
+        if {$class eq "junction"} {
+            lassign $entry name class anode cathode
+            set sides [list a-c $anode $cathode]
+        } else {
+            lassign $entry name class d g s b polarity
+            switch -- $polarity {
+                n { set sides [list b-d $b $d b-s $b $s] }
+                p { set sides [list d-b $d $b s-b $s $b] }
+                default { error "stress: MOS $name has no polarity" }
             }
         }
+        foreach {label p n} $sides {
+            if {$p ne $n} { lappend found [list $name $label $p $n] }
+        }
     }
-    return $measured
+    return $found
 }
 
-# Most forward-biased diode: {value diode time raw}.
-proc stress::worst_junction {measured} {
-    if {[dict size $measured] == 0} {
-        error "stress: no junction diode measured"
+# Most forward-biased junction: {value device sides time raw}.
+proc stress::worst_junction {sides measured} {
+    if {[llength $sides] == 0} {
+        error "stress: no junction measured"
     }
     set entries {}
-    dict for {name entry} $measured {
-        lappend entries [list [lindex $entry 0] $name {*}[lrange $entry 1 end]]
+    foreach junction $sides {
+        lassign $junction name label p n
+        lassign [difference $measured $p $n] value at raw
+        lappend entries [list $value $name $label $at $raw]
     }
     return [measure::worst $entries max]
+}
+
+# Sign convention of a junction's sides, as in "V(d)-V(b) of a PMOS".
+proc stress::convention {entries name label} {
+    lassign [split $label -] p n
+    set entry [lsearch -inline -index 0 $entries $name]
+    switch -- [lindex $entry 1]/[lindex $entry 6] {
+        junction/ { set kind "a kit diode" }
+        lv/n - hv/n { set kind "an NMOS" }
+        lv/p - hv/p { set kind "a PMOS" }
+        default { error "stress: $name is no known device" }
+    }
+    return "V($p)-V($n) of $kind"
 }
 
 # Number of devices of a class.
@@ -524,7 +576,7 @@ proc stress::count {devices class} {
     return $count
 }
 
-# Worst pair of each class: {value device pair time ...}.
+# Worst pair of each class: {value device pair time raw}.
 proc stress::worst {devices measured class} {
     set entries {}
     foreach device $devices {
@@ -532,8 +584,8 @@ proc stress::worst {devices measured class} {
         if {$kind ne $class} continue
         foreach {x y label} [list $d $g dg $d $s ds $d $b db $g $s gs $g $b gb $s $b sb] {
             if {$x eq $y} continue
-            set entry [dict get $measured [lsort [list $x $y]]]
-            lappend entries [list [lindex $entry 0] $name $label {*}[lrange $entry 1 end]]
+            lassign [magnitude $measured $x $y] value at raw
+            lappend entries [list $value $name $label $at $raw]
         }
     }
     if {[llength $entries] == 0} {
@@ -573,8 +625,9 @@ proc stress::report {dir {groups {}}} {
         set junctions [junctions $netlist]
         set listed [listed $netlist]
         check_count $devices [dict get $listed mos]
-        check_count $junctions [dict get $listed junction] diodes "the well figure covers"
-        set measured [measure_raws $devices $raws]
+        check_count $junctions [dict get $listed junction] diodes "the junction figure covers"
+        set entries [concat $devices $junctions]
+        set measured [measure_raws $entries $raws]
 
         dict for {class label} $labels {
             if {[count $devices $class] == 0} {
@@ -602,17 +655,20 @@ proc stress::report {dir {groups {}}} {
             }
         }
 
-        if {[llength $junctions] == 0} {
-            puts "well_forward: no junction diode in this bench"
+        set sides [junction_sides $entries]
+        if {[llength $sides] == 0} {
+            puts "well_forward: no MOS or diode junction in this bench"
         } else {
-            lassign [worst_junction [forward_raws $junctions $raws]] value diode at raw
+            lassign [worst_junction $sides $measured] value device label at raw
             puts "well_forward_v = [format %.4g $value]"
-            puts "well_forward_worst: $diode at [format %.6g [expr {$at * 1e9}]] ns in $raw"
+            puts "well_forward_worst: $device $label, [convention $entries $device $label],\
+                at [format %.6g [expr {$at * 1e9}]] ns in $raw"
         }
 
         puts "stress_devices: [llength $devices] MOS ([count $devices lv] 1.8 V,\
             [count $devices hv] g5v0d10v5) and [llength $junctions] junction diodes\
-            as listed by ngspice, [dict size $measured] node pairs, [llength $raws] raw files"
+            as listed by ngspice, [llength $sides] junctions, [dict size $measured] node pairs,\
+            [llength $raws] raw files"
         puts "stress_cpu: [format %.1f [expr {[cpu_seconds] - $start}]] s"
     } finally {
         foreach raw $raws { file delete $raw }

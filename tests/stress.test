@@ -16,7 +16,7 @@ set cases [file join $root tests cases]
 
 test flatten-1 {both devices found through the include, with port nodes} -body {
     lsort [stress::devices [file join $cases stress_top.sp]]
-} -result {{x1.xa.xm1 lv a x1.mid 0 0} {x1.xm2 hv a b x1.mid x1.mid}}
+} -result {{x1.xa.xm1 lv a x1.mid 0 0 n} {x1.xm2 hv a b x1.mid x1.mid p}}
 
 test flatten-2 {a missing netlist fails} -body {
     stress::devices [file join $cases no_such_netlist.sp]
@@ -60,7 +60,7 @@ test flatten-6 {kit cells are expanded, kit passives skipped, model files not re
         [lsearch -inline -index 0 $devices x1.x2]
 } -cleanup {
     removeFile kit_cell.sp
-} -result {4 lv {x1.x2 lv q x1.a_27_47# 0 0}}
+} -result {4 lv {x1.x2 lv q x1.a_27_47# 0 0 n}}
 
 test flatten-7 {a kit device of no class fails} -setup {
     set path [makeFile "* case\nx1 a b c sky130_fd_pr__special_nfet_pass\n.end\n" no_class.sp]
@@ -117,14 +117,21 @@ cd $here
 
 test measure-1 {the largest pair difference and its time} -body {
     set devices {{m1 hv a b c 0} {m2 lv c b c c}}
-    set raw [file join $work stress_wave.raw]
-    set order [stress::script $devices $raw [file join $work stress.sp]]
-    set measured [stress::run $order [file join $work stress.sp]]
-    lassign [stress::worst $devices $measured hv] value device pair at
+    set measured [stress::measure_raws $devices [list [file join $work stress_wave.raw]]]
+    lassign [stress::worst $devices $measured hv] value device pair at raw
     lassign [stress::worst $devices $measured lv] lv_value lv_device lv_pair lv_at
-    list [format %.3f $value] $device $pair [format %.2e $at] \
+    list [format %.3f $value] $device $pair [format %.2e $at] $raw \
          [format %.3f $lv_value] $lv_pair [format %.2e $lv_at]
-} -result {3.500 m1 dg 1.00e-06 2.000 dg 2.00e-06}
+} -result {3.500 m1 dg 1.00e-06 stress_wave.raw 2.000 dg 2.00e-06}
+
+test measure-4 {both signs of a pair kept, first node minus second} -body {
+    set measured [stress::measure_raws {{m1 hv a b c 0}} [list [file join $work stress_wave.raw]]]
+    set result [lmap {x y} {a b c b a c} {
+        lassign [stress::difference $measured $x $y] value at
+        list $x$y [format %.3f $value] [format %.2e $at]
+    }]
+    lappend result [format %.3f [lindex [stress::difference $measured b c] 0]]
+} -result {{ab 3.500 1.00e-06} {cb 2.000 2.00e-06} {ac 2.000 1.00e-06} -1.000}
 
 test measure-2 {a missing raw file fails} -body {
     set devices {{m1 hv a b c 0}}
@@ -139,7 +146,8 @@ test measure-3 {a pair that cannot be formed fails and repeats no figure} -body 
 } -returnCodes error -match glob -result {*measured 6 of 9 node pairs, not {a nowhere}, {c nowhere}, {0 nowhere}}
 
 test worst-1 {the worst class device wins in either order} -body {
-    set measured [dict create {a b} {2.0 1e-6} {b c} {3.0 2e-6} {a c} {1.0 3e-6}]
+    set measured [dict create {a b} {2.0 1e-6 r -0.5 1e-6 r} {b c} {0.5 2e-6 r -3.0 2e-6 r} \
+        {a c} {1.0 3e-6 r -1.0 3e-6 r}]
     set first  {{m1 hv a b b b} {m2 hv b c c c}}
     set second {{m2 hv b c c c} {m1 hv a b b b}}
     list [lindex [stress::worst $first $measured hv] 1] [lindex [stress::worst $second $measured hv] 1]
@@ -171,8 +179,9 @@ test report-1 {the worst of each class over two raw files, raw files deleted} -b
 stress_lv_worst: x1 ds at 1500 ns in stress2.raw
 stress_hv_v = 4
 stress_hv_worst: x2 ds at 1000 ns in stress.raw
-well_forward: no junction diode in this bench
-stress_devices: 2 MOS (1 1.8 V, 1 g5v0d10v5) and 0 junction diodes as listed by ngspice, 5 node pairs, 2 raw files
+well_forward_v = 0
+well_forward_worst: x1 b-d, V(b)-V(d) of an NMOS, at * ns in stress.raw
+stress_devices: 2 MOS (1 1.8 V, 1 g5v0d10v5) and 0 junction diodes as listed by ngspice, 2 junctions, 5 node pairs, 2 raw files
 stress_cpu: * s
 } -result {}
 
@@ -223,38 +232,39 @@ file copy [file join $wells stress2.raw] [file join $work wells2.raw]
 test wells-1 {diodes found with anode first, kit MOS apart} -body {
     set path [file join $wells run.sp]
     list [stress::junctions $path] [stress::devices $path]
-} -result {{{xd1 junction p n1} {xd2 junction 0 n2}} {{x1 hv p n1 0 0}}}
+} -result {{{xd1 junction p n1} {xd2 junction 0 n2}} {{x1 hv p n1 0 0 n}}}
 
 test wells-2 {largest anode-minus-cathode voltage and its time} -body {
     set junctions [stress::junctions [file join $wells run.sp]]
-    set script [file join $work wells.sp]
-    set order [stress::forward_script $junctions [file join $work wells.raw] $script]
-    set measured [stress::run $order $script fwd]
-    lmap name {xd1 xd2} {
-        lassign [dict get $measured $name] value at
-        list $name [format %.3f $value] [format %.2e $at]
+    set measured [stress::measure_raws $junctions [list [file join $work wells.raw]]]
+    lmap junction [stress::junction_sides $junctions] {
+        lassign $junction name label p n
+        lassign [stress::difference $measured $p $n] value at
+        list $name $label [format %.3f $value] [format %.2e $at]
     }
-} -result {{xd1 0.300 1.00e-06} {xd2 0.200 1.50e-06}}
+} -result {{xd1 a-c 0.300 1.00e-06} {xd2 a-c 0.200 1.50e-06}}
 
 test wells-3 {the most forward diode wins in either order} -body {
-    set first  [dict create xa {0.20 1e-6 stress.raw} xb {0.25 2e-6 stress.raw}]
-    set second [dict create xb {0.25 2e-6 stress.raw} xa {0.20 1e-6 stress.raw}]
-    list [lrange [stress::worst_junction $first] 0 1] [lrange [stress::worst_junction $second] 0 1]
+    set measured [dict create {0 n} {0.20 1e-6 r -1 0 r} {0 p} {0.25 2e-6 r -1 0 r}]
+    set first  {{xa a-c 0 n} {xb a-c 0 p}}
+    set second [lreverse $first]
+    list [lrange [stress::worst_junction $first $measured] 0 1] \
+        [lrange [stress::worst_junction $second $measured] 0 1]
 } -result {{0.25 xb} {0.25 xb}}
 
 test wells-4 {a missing raw file fails} -body {
     set junctions [stress::junctions [file join $wells run.sp]]
     set script [file join $work wells4.sp]
-    set order [stress::forward_script $junctions [file join $work none.raw] $script]
-    stress::run $order $script fwd
-} -returnCodes error -match glob -result {*measured 0 of 2 diodes*}
+    set order [stress::script $junctions [file join $work none.raw] $script]
+    stress::run $order $script
+} -returnCodes error -match glob -result {*measured 0 of 2 node pairs*}
 
 test wells-5 {a diode node that cannot be formed fails} -body {
     set junctions {{xd1 junction p n1} {xd9 junction p nowhere}}
     set script [file join $work wells5.sp]
-    set order [stress::forward_script $junctions [file join $work wells.raw] $script]
-    stress::run $order $script fwd
-} -returnCodes error -match glob -result {*measured 1 of 2 diodes, not {xd9}}
+    set order [stress::script $junctions [file join $work wells.raw] $script]
+    stress::run $order $script
+} -returnCodes error -match glob -result {*measured 1 of 2 node pairs, not {nowhere p}}
 
 test wells-6 {the worst diode over two raw files, raw files deleted} -body {
     stress::report $wells
@@ -263,8 +273,8 @@ test wells-6 {the worst diode over two raw files, raw files deleted} -body {
 stress_hv_v = *
 stress_hv_worst: x1 * in stress*.raw
 well_forward_v = 0.5
-well_forward_worst: xd2 at 1500 ns in stress2.raw
-stress_devices: 1 MOS (0 1.8 V, 1 g5v0d10v5) and 2 junction diodes as listed by ngspice, * node pairs, 2 raw files
+well_forward_worst: xd2 a-c, V(a)-V(c) of a kit diode, at 1500 ns in stress2.raw
+stress_devices: 1 MOS (0 1.8 V, 1 g5v0d10v5) and 2 junction diodes as listed by ngspice, 3 junctions, 4 node pairs, 2 raw files
 stress_cpu: * s
 } -result {}
 
@@ -290,10 +300,105 @@ test wells-8 {a diode that the reader misses fails the count} -setup {
     file copy [file join $work wells.raw] [file join $dir stress.raw]
 } -body {
     stress::report $dir
-} -returnCodes error -match glob -result {*ngspice lists 3 diodes, the well figure covers 2*only by ngspice: d9*}
+} -returnCodes error -match glob -result {*ngspice lists 3 diodes, the junction figure covers 2*only by ngspice: d9*}
+
+# ----------------------------------------------------------------------------
+# MOS junction forward bias
+# ----------------------------------------------------------------------------
+
+set mos [run_folder stress_mos stress_junctions.sp]
+cd $mos
+catch {exec ngspice -b run.sp 2>@1}
+cd $here
+file copy [file join $mos stress.raw] [file join $work mos.raw]
+file copy [file join $mos stress2.raw] [file join $work mos_reverse.raw]
+file delete [file join $mos stress.raw] [file join $mos stress2.raw]
+
+# Copies a MOS junction case into a run folder with the given raw files.
+proc mos_folder {name netlist raws} {
+    set dir [run_folder $name $netlist]
+    set index 0
+    foreach raw $raws {
+        incr index
+        set target [expr {$index == 1 ? "stress.raw" : "stress$index.raw"}]
+        file copy [file join $::work $raw] [file join $dir $target]
+    }
+    return $dir
+}
+
+test mos-1 {drain and source junctions with the p side first} -body {
+    stress::junction_sides [stress::devices [file join $mos run.sp]]
+} -result {{xn b-d nb nd} {xn b-s nb ns} {xp d-b pd pb} {xp s-b ps pb}}
+
+test mos-2 {forward bias of each junction, its sign and time} -body {
+    set devices [stress::devices [file join $mos run.sp]]
+    set measured [stress::measure_raws $devices [list [file join $work mos.raw]]]
+    lmap junction [stress::junction_sides $devices] {
+        lassign $junction name label p n
+        lassign [stress::difference $measured $p $n] value at
+        # A constant reverse bias has no one time
+        if {$value < 0} { set at - } else { set at [format %.2e $at] }
+        list $name $label [format %.3f $value] $at
+    }
+} -result {{xn b-d 0.350 1.00e-06} {xn b-s -1.000 -} {xp d-b 0.600 1.50e-06} {xp s-b -1.000 -}}
+
+test mos-3 {the most forward junction wins in either order, NMOS alone} -body {
+    set devices [stress::devices [file join $mos run.sp]]
+    set measured [stress::measure_raws $devices [list [file join $work mos.raw]]]
+    set sides [stress::junction_sides $devices]
+    lmap order [list $sides [lreverse $sides] [lrange $sides 0 1]] {
+        lassign [stress::worst_junction $order $measured] value device label at
+        list [format %.3f $value] $device $label [format %.2e $at]
+    }
+} -result {{0.600 xp d-b 1.50e-06} {0.600 xp d-b 1.50e-06} {0.350 xn b-d 1.00e-06}}
+
+test mos-4 {the worst junction of a run in the netlist's order} -setup {
+    set dir [mos_folder stress_mos_first stress_junctions.sp {mos.raw mos_reverse.raw}]
+} -body {
+    stress::report $dir
+} -match glob -output {stress_lv_v = 2.1
+stress_lv_worst: xp dg at 1500 ns in stress.raw
+stress_hv: no g5v0d10v5 device in this bench
+well_forward_v = 0.6
+well_forward_worst: xp d-b, V(d)-V(b) of a PMOS, at 1500 ns in stress.raw
+stress_devices: 2 MOS (2 1.8 V, 0 g5v0d10v5) and 0 junction diodes as listed by ngspice, 4 junctions, 12 node pairs, 2 raw files
+stress_cpu: * s
+}
+
+test mos-5 {the worst junction of a run with the devices swapped} -setup {
+    set dir [mos_folder stress_mos_swapped stress_junctions_swapped.sp {mos_reverse.raw mos.raw}]
+} -body {
+    stress::report $dir
+} -match glob -output {*
+well_forward_v = 0.6
+well_forward_worst: xp d-b, V(d)-V(b) of a PMOS, at 1500 ns in stress2.raw
+*}
+
+test mos-6 {every junction reverse reads a negative figure} -setup {
+    set dir [mos_folder stress_mos_reverse stress_junctions.sp mos_reverse.raw]
+} -body {
+    stress::report $dir
+} -match glob -output {*
+well_forward_v = -0.25
+well_forward_worst: xn b-d, V(b)-V(d) of an NMOS, at 1000 ns in stress.raw
+*}
+
+test mos-7 {a MOS terminal missing from the raw file fails} -setup {
+    set dir [mos_folder stress_mos_missing stress_junctions.sp mos.raw]
+    set fh [open [file join $dir run.sp]]
+    set text [read $fh]
+    close $fh
+    regsub -line {^(xp .*)$} $text "\\1\nxq pd pg ps nowhere sky130_fd_pr__pfet_01v8" text
+    set fh [open [file join $dir run.sp] w]
+    puts -nonewline $fh $text
+    close $fh
+} -body {
+    stress::report $dir
+} -returnCodes error -match glob -result {*measured 12 of 15 node pairs, not {nowhere pd}, {nowhere pg}, {nowhere ps}}
 
 foreach name {stress_runs stress_lv_only stress_no_raw stress_garbled stress_wells
-              stress_wells_garbled stress_wells_unread} {
+              stress_wells_garbled stress_wells_unread stress_mos stress_mos_first
+              stress_mos_swapped stress_mos_reverse stress_mos_missing} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 
