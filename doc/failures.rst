@@ -718,3 +718,17 @@ the well_forward row can only fail, never pass falsely. Every junction
 that remains is reverse-biased in normal operation. The divider's NMOS
 p-well keeps a linear capacitor for the same reason, and the pull-down of
 entry 57 keeps it reverse-biased.
+
+60. Kit diode with its anode off ground
+---------------------------------------
+
+The kit's pw2dn diode placed on the divider's TOP (anode) and VOUT
+(cathode), in place of the linear capacitor cj_pw, stopped the divider
+bench at 22 fs with a time step too small (tt, 2026-12-25). Alone behind
+1 kohm, every kit diode tried (pw2dn, pd2nw, ps2dn) behaves in ngspice as
+if a negative conductance of about 0.55 uS ran from its anode to ground:
+at zero bias with the anode at 4.2 V it pushes the anode 2.3 mV up, and
+the transient stops once the anode sits above about 1 V. With the anode on
+ground, as for every well diode of the pump, the diodes run. The divider
+keeps cj_pw, and the pump's n-wells WA and WB get pd2nw diodes from VSS,
+which the doubler_current bench runs (ss_cold, same day).

@@ -21,26 +21,36 @@ xdrv2b  PH1  PH2   CK2B  VDD  VSS  clkdrv
 * Doubler stages
 * ----------------------------------------------------------------------------
 
-*       VIN  VOUT  CKA   CKB   FA   FB   IA    IB    LA   LB   VSS
-x1      VDD  V1    CK1A  CK1B  FA1  FB1  CK1A  CK1B  VSS  VSS  VSS  doubler
-x2      V1   VOUT  CK2A  CK2B  FA2  FB2  FB1   FA1   FA1  FB1  VSS  doubler
+*       VIN  VOUT  CKA   CKB   FA   FB   IA    IB    LA   LB   VSS  WA   WB
+x1      VDD  V1    CK1A  CK1B  FA1  FB1  CK1A  CK1B  VSS  VSS  VSS  WA1  WB1  doubler
+x2      V1   VOUT  CK2A  CK2B  FA2  FB2  FB1   FA1   FA1  FB1  VSS  WA2  WB2  doubler
 
 * ----------------------------------------------------------------------------
 * Well junctions
 * ----------------------------------------------------------------------------
 
 * Each stage's p-well and its deep n-well are tied to the stage input, and
-* each stage-2 gate inverter's to its low rail, so the only well junctions
-* are those of the deep n-wells to the substrate. They are the kit's
-* diodes, with the areas and perimeters of the planned layout, and sit
-* here on the doubler's own nets rather than in the doubler, so that LVS
-* of the drawn cell has no device to match for them. The stage-1 gate
-* inverters pull down to VSS and need no isolated well.
+* each stage-2 gate inverter's to its low rail, so the wells that meet the
+* substrate are the deep n-wells and the serial PMOS n-wells WA and WB. The
+* stage-1 gate inverters pull down to VSS and need no isolated well. Every
+* junction is a kit diode on the doubler's own nets, placed here rather
+* than in the doubler so that LVS of the drawn cell has no device to match
+* for it.
+* The kit's combined model set names its n-well to substrate diode pd2nw;
+* it has the parameters of ps2nw in the ngspice set, which the combined set
+* lacks. Each n-well holds its serial PMOS and the three 2/0.5 PMOS beside
+* it, with their guard rings as Magic's device generator draws them (7.0 x
+* 8.0 um and 3.1 x 5.0 um), the three in a row under the serial PMOS: 102
+* um2 inside a 9.2 x 12.9 um outline.
 *          anode  cathode  model                                        area       perimeter
 xddnw1     VSS    DNW1     sky130_fd_pr__model__parasitic__diode_ps2dn  area=800   perim=113
 xddnw2     VSS    DNW2     sky130_fd_pr__model__parasitic__diode_ps2dn  area=800   perim=113
 xdinva2    VSS    FA1      sky130_fd_pr__model__parasitic__diode_ps2dn  area=650   perim=102
 xdinvb2    VSS    FB1      sky130_fd_pr__model__parasitic__diode_ps2dn  area=650   perim=102
+xdwa1      VSS    WA1      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
+xdwb1      VSS    WB1      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
+xdwa2      VSS    WA2      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
+xdwb2      VSS    WB2      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
 rdnw1      DNW1   VDD      200
 rdnw2      DNW2   V1       200
 

@@ -32,12 +32,10 @@ n-well, both tied to its source LA or LB.} -40 620 0 0 0.2 0.2 {}
 T {Well junctions} 560 200 0 0 0.4 0.4 {}
 T {MNA and MNB sit in one p-well whose deep n-well and ring are tied to
 VIN with it, as for the gate inverters, so no p-well to deep n-well
-junction exists. The deep n-well junctions to the substrate are kit
-diodes in the pump, outside this cell, so that LVS of the drawn cell
-has no device to match for them. WA and WB are n-wells in the
-substrate (830 um2 each), and cj_wa and cj_wb stand for their
-junctions at 2.5 V of reverse bias, because the kit's model set has
-no n-well to substrate diode. Neither well falls below VSS.} 560 470 0 0 0.2 0.2 {}
+junction exists. WA and WB are plain n-wells in the substrate and are
+ports. Their junctions and those of the deep n-wells are kit diodes in
+the pump, outside this cell, so that LVS of the drawn cell has no device
+to match for them.} 560 400 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -600 -460 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -600 -420 0 0 {name=p3 lab=CKA}
@@ -49,6 +47,8 @@ C {ipin.sym} -600 -220 0 0 {name=p8 lab=IB}
 C {iopin.sym} -600 -180 0 0 {name=p9 lab=LA}
 C {iopin.sym} -600 -140 0 0 {name=p10 lab=LB}
 C {iopin.sym} -600 -100 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -600 -60 0 0 {name=p12 lab=WA}
+C {iopin.sym} -600 -20 0 0 {name=p13 lab=WB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -400 0 0 {name=MNA
 L=0.5
 W=24
@@ -283,9 +283,3 @@ C {lab_pin.sym} 1200 -370 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {capa.sym} 1300 -400 0 0 {name=cw_ckb m=1 value=60f}
 C {lab_pin.sym} 1300 -430 0 1 {name=l63 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1300 -370 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 400 0 0 {name=cj_wa m=1 value=27f}
-C {lab_pin.sym} 1000 370 0 1 {name=l73 sig_type=std_logic lab=WA}
-C {lab_pin.sym} 1000 430 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 400 0 0 {name=cj_wb m=1 value=27f}
-C {lab_pin.sym} 1200 370 0 1 {name=l77 sig_type=std_logic lab=WB}
-C {lab_pin.sym} 1200 430 0 1 {name=l78 sig_type=std_logic lab=VSS}
