@@ -732,3 +732,65 @@ the transient stops once the anode sits above about 1 V. With the anode on
 ground, as for every well diode of the pump, the diodes run. The divider
 keeps cj_pw, and the pump's n-wells WA and WB get pd2nw diodes from VSS,
 which the doubler_current bench runs (ss_cold, same day).
+
+61. Serial PMOS wells and stage-2 gate nodes lag the flying nodes
+-----------------------------------------------------------------
+
+The whole junction figure of the regulation bench was 1.082 V at tt (run of
+2026-12-25, kit diodes on WA and WB), at the drain of stage 2's
+gate-inverter PMOS. A scratch deck of the pump alone with the rail's enable
+sequence at ff_hot showed the serial PMOS wells 0.82 to 0.89 V behind their
+flying nodes on the 0.3 ns plate edges, and the stage-2 gate nodes 1.0 V
+above their n-wells. The well switches were widened from 2/0.5 to 24/0.5
+(0.70 V in the same deck, 0.52 V at 48/0.5, which costs pump current at
+ss_cold), and the gate inverters from 2/0.5 and 1/0.5 to 8/0.5 and 4/0.5. In
+the regulation bench the serial PMOS wells now lag by at most 0.70 V at tt
+(FA1 to WA1 at the first enable, against 1.02 V at the second enable in the
+earlier design) and the pump gives 120.5 uA at 4.2 V at ss_cold against
+103.0 uA (doubler_current bench). The supply current in regulation at tt
+went from 282.3 to 286.6 uA, and the disabled current at ff_hot from 1.12 to
+2.02 uA (disabled bench). The figure itself did not move: 1.096 V at tt,
+1.153 V at ss_cold and 0.946 V at ff_hot, each at the drain of a stage-2
+gate-inverter PMOS against the serial PMOS well (regulation bench, same
+day). Stage 2's gate inverter pulls its output down to the stage-1 flying
+node, which is never much below VDD, while the n-well of its PMOS is the
+serial PMOS well, which follows FB2 and VOUT. Until V1 and VOUT pass VDD,
+that well falls below the inverter's low rail on every cycle, and no size
+changes that.
+
+62. Stage-2 gate-inverter p-well on VDD
+---------------------------------------
+
+To stop the stage-2 gate node following the stage-1 flying node's edges
+through its own p-well, the inverter NMOS's p-well was tied to VDD (stage
+1's input) in the pump scratch deck at ff_hot, with the sizes of entry 61.
+The gate node still rose 1.0 V above the serial PMOS well (GB2 to WA2),
+since the inverter's low rail, not its p-well, sets that level, and the
+stage-1 flying nodes then sat 0.73 V below the new p-well at the start-up
+edges (scratch run of 2026-12-25). The change was not kept.
+
+63. Stage-2 gate-inverter PMOS in its own switched n-well
+---------------------------------------------------------
+
+The inverter PMOS was given its own n-well, tied to the higher of its two
+rails (the other flying node of its stage and the stage-1 flying node) by
+two cross-coupled 8/0.5 switches, so that its drain could not rise above
+its well at start-up. The well swings with both rails, which move together
+on the same plate edge, and lagged them as the serial PMOS wells do: 0.90 V
+(GA2 to its well) in the pump scratch deck at ff_hot (2026-12-25). The
+change was not kept.
+
+Four junctions remain over the 0.3 V limit for reasons that sizing does not
+reach (regulation bench at tt, sizes of entry 61). Stage 2's gate node stays
+above its PMOS well by up to 1.10 V while V1 is below VDD (entry 61). The
+cross-coupled NMOS drains fall below their p-well at the stage input by up
+to 0.87 V at the first falling plate edges, because each transfer into the
+empty V1 drains the flying node far below its input plus VDD. And while the
+rail is disabled the stage-1 flying nodes are held only by those drain
+junctions, since both of the pair's gates then sit at the same level, so
+they rest 0.44 V below VDD, and 0.57 V before the first enable, charged
+through the junction at power-up. Stage 2's gate node, left between such a
+flying node and its discharged n-well, rests 0.69 V above that well. These
+need an architecture change, such as a rest state with the flying nodes held
+at the stage input and stage 2's wells above the stage-1 flying nodes, and a
+start-up that limits the first transfers.

@@ -38,19 +38,19 @@ x2      V1   VOUT  CK2A  CK2B  FA2  FB2  FB1   FA1   FA1  FB1  VSS  WA2  WB2  do
 * for it.
 * The kit's combined model set names its n-well to substrate diode pd2nw;
 * it has the parameters of ps2nw in the ngspice set, which the combined set
-* lacks. Each n-well holds its serial PMOS and the three 2/0.5 PMOS beside
-* it, with their guard rings as Magic's device generator draws them (7.0 x
-* 8.0 um and 3.1 x 5.0 um), the three in a row under the serial PMOS: 102
-* um2 inside a 9.2 x 12.9 um outline.
+* lacks. Each n-well holds its serial PMOS, its two 24/0.5 well switches and
+* the other side's 8/0.5 gate-inverter PMOS in one row. With their guard
+* rings as Magic's device generator draws them (7.0 x 8.0, 5.45 x 9.0 and
+* 3.9 x 7.0 um), the row is 21.8 x 9.0 um.
 *          anode  cathode  model                                        area       perimeter
 xddnw1     VSS    DNW1     sky130_fd_pr__model__parasitic__diode_ps2dn  area=800   perim=113
 xddnw2     VSS    DNW2     sky130_fd_pr__model__parasitic__diode_ps2dn  area=800   perim=113
 xdinva2    VSS    FA1      sky130_fd_pr__model__parasitic__diode_ps2dn  area=650   perim=102
 xdinvb2    VSS    FB1      sky130_fd_pr__model__parasitic__diode_ps2dn  area=650   perim=102
-xdwa1      VSS    WA1      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
-xdwb1      VSS    WB1      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
-xdwa2      VSS    WA2      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
-xdwb2      VSS    WB2      sky130_fd_pr__model__parasitic__diode_pd2nw  area=102   perim=44
+xdwa1      VSS    WA1      sky130_fd_pr__model__parasitic__diode_pd2nw  area=195   perim=61
+xdwb1      VSS    WB1      sky130_fd_pr__model__parasitic__diode_pd2nw  area=195   perim=61
+xdwa2      VSS    WA2      sky130_fd_pr__model__parasitic__diode_pd2nw  area=195   perim=61
+xdwb2      VSS    WB2      sky130_fd_pr__model__parasitic__diode_pd2nw  area=195   perim=61
 rdnw1      DNW1   VDD      200
 rdnw2      DNW2   V1       200
 

@@ -22,11 +22,16 @@ T {Serial PMOS} -40 -260 0 0 0.4 0.4 {}
 T {30/0.5 in six fingers, about 250 ohm
 with 2VDD of gate drive} -40 -230 0 0 0.2 0.2 {}
 T {Bulk switches} -40 20 0 0 0.4 0.4 {}
-T {2/0.5. WA follows the higher of FA and VOUT, WB the higher of FB and VOUT.
+T {24/0.5 in four fingers. WA follows the higher of FA and VOUT, WB the
+higher of FB and VOUT. At 2/0.5 the well lagged the flying node's 0.3 ns
+edge at an enable by up to 0.9 V at ff_hot. 24 um brings that to 0.7 V,
+and twice that width costs pump current at ss_cold for 0.2 V more.
 WA and WB are plain n-wells, so neither needs a switch to VIN.} -40 160 0 0 0.2 0.2 {}
 T {Gate inverters} -40 260 0 0 0.4 0.4 {}
-T {2/0.5 up, 1/0.5 down, each serial gate
-(about 70 fF) switches within 0.5 ns.
+T {8/0.5 up in two fingers, 4/0.5 down. Each serial
+gate (about 70 fF) follows its flying node's edge,
+which raises the pump current at 4.2 V at ss_cold
+from 100 to 120 uA against 2/0.5 and 1/0.5.
 Each NMOS sits in its own p-well and deep
 n-well, both tied to its source LA or LB.} -40 620 0 0 0.2 0.2 {}
 T {Well junctions} 560 200 0 0 0.4 0.4 {}
@@ -123,8 +128,8 @@ C {lab_pin.sym} 280 -150 0 0 {name=l15 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 320 -150 0 1 {name=l16 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MWA1
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,8 +146,8 @@ C {lab_pin.sym} -20 100 0 0 {name=l19 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=WA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 100 0 0 {name=MWA2
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -159,8 +164,8 @@ C {lab_pin.sym} 180 100 0 0 {name=l23 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 220 100 0 1 {name=l24 sig_type=std_logic lab=WA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 100 0 0 {name=MWB1
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,8 +182,8 @@ C {lab_pin.sym} 580 100 0 0 {name=l31 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 100 0 0 {name=MWB2
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,8 +200,8 @@ C {lab_pin.sym} 780 100 0 0 {name=l35 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 350 0 0 {name=MIPA
 L=0.5
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -213,7 +218,7 @@ C {lab_pin.sym} -20 350 0 0 {name=l39 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 20 350 0 1 {name=l40 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MINA
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -231,8 +236,8 @@ C {lab_pin.sym} -20 500 0 0 {name=l43 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 20 500 0 1 {name=l44 sig_type=std_logic lab=LA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 350 0 0 {name=MIPB
 L=0.5
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -249,7 +254,7 @@ C {lab_pin.sym} 280 350 0 0 {name=l47 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 350 0 1 {name=l48 sig_type=std_logic lab=WA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=MINB
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
