@@ -22,22 +22,25 @@ T {Serial PMOS} -40 -260 0 0 0.4 0.4 {}
 T {30/0.5 in six fingers, about 250 ohm
 with 2VDD of gate drive} -40 -230 0 0 0.2 0.2 {}
 T {Bulk switches} -40 20 0 0 0.4 0.4 {}
-T {2/0.5. WA follows the higher of FA and VOUT, WB the higher of FB and VOUT.
+T {24/0.5 in four fingers. WA follows the higher of FA and VOUT, WB the
+higher of FB and VOUT. At 2/0.5 the well lagged the flying node's 0.3 ns
+edge at an enable by up to 0.9 V at ff_hot. 24 um brings that to 0.7 V,
+and twice that width costs pump current at ss_cold for 0.2 V more.
 WA and WB are plain n-wells, so neither needs a switch to VIN.} -40 160 0 0 0.2 0.2 {}
 T {Gate inverters} -40 260 0 0 0.4 0.4 {}
-T {2/0.5 up, 1/0.5 down, each serial gate
-(about 70 fF) switches within 0.5 ns.
+T {8/0.5 up in two fingers, 4/0.5 down. Each serial
+gate (about 70 fF) follows its flying node's edge,
+which raises the pump current at 4.2 V at ss_cold
+from 100 to 120 uA against 2/0.5 and 1/0.5.
 Each NMOS sits in its own p-well and deep
 n-well, both tied to its source LA or LB.} -40 620 0 0 0.2 0.2 {}
 T {Well junctions} 560 200 0 0 0.4 0.4 {}
 T {MNA and MNB sit in one p-well whose deep n-well and ring are tied to
 VIN with it, as for the gate inverters, so no p-well to deep n-well
-junction exists. The deep n-well junctions to the substrate are kit
-diodes in the pump, outside this cell, so that LVS of the drawn cell
-has no device to match for them. WA and WB are n-wells in the
-substrate (830 um2 each), and cj_wa and cj_wb stand for their
-junctions at 2.5 V of reverse bias, because the kit's model set has
-no n-well to substrate diode. Neither well falls below VSS.} 560 470 0 0 0.2 0.2 {}
+junction exists. WA and WB are plain n-wells in the substrate and are
+ports. Their junctions and those of the deep n-wells are kit diodes in
+the pump, outside this cell, so that LVS of the drawn cell has no device
+to match for them.} 560 400 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -600 -460 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -600 -420 0 0 {name=p3 lab=CKA}
@@ -49,6 +52,8 @@ C {ipin.sym} -600 -220 0 0 {name=p8 lab=IB}
 C {iopin.sym} -600 -180 0 0 {name=p9 lab=LA}
 C {iopin.sym} -600 -140 0 0 {name=p10 lab=LB}
 C {iopin.sym} -600 -100 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -600 -60 0 0 {name=p12 lab=WA}
+C {iopin.sym} -600 -20 0 0 {name=p13 lab=WB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -400 0 0 {name=MNA
 L=0.5
 W=24
@@ -123,8 +128,8 @@ C {lab_pin.sym} 280 -150 0 0 {name=l15 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 320 -150 0 1 {name=l16 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MWA1
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,8 +146,8 @@ C {lab_pin.sym} -20 100 0 0 {name=l19 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 20 100 0 1 {name=l20 sig_type=std_logic lab=WA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 100 0 0 {name=MWA2
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -159,8 +164,8 @@ C {lab_pin.sym} 180 100 0 0 {name=l23 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 220 100 0 1 {name=l24 sig_type=std_logic lab=WA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 100 0 0 {name=MWB1
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,8 +182,8 @@ C {lab_pin.sym} 580 100 0 0 {name=l31 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 100 0 0 {name=MWB2
 L=0.5
-W=2
-nf=1
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,8 +200,8 @@ C {lab_pin.sym} 780 100 0 0 {name=l35 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 350 0 0 {name=MIPA
 L=0.5
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -213,7 +218,7 @@ C {lab_pin.sym} -20 350 0 0 {name=l39 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 20 350 0 1 {name=l40 sig_type=std_logic lab=WB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MINA
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -231,8 +236,8 @@ C {lab_pin.sym} -20 500 0 0 {name=l43 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 20 500 0 1 {name=l44 sig_type=std_logic lab=LA}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 350 0 0 {name=MIPB
 L=0.5
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -249,7 +254,7 @@ C {lab_pin.sym} 280 350 0 0 {name=l47 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 350 0 1 {name=l48 sig_type=std_logic lab=WA}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 500 0 0 {name=MINB
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -283,9 +288,3 @@ C {lab_pin.sym} 1200 -370 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {capa.sym} 1300 -400 0 0 {name=cw_ckb m=1 value=60f}
 C {lab_pin.sym} 1300 -430 0 1 {name=l63 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1300 -370 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 400 0 0 {name=cj_wa m=1 value=27f}
-C {lab_pin.sym} 1000 370 0 1 {name=l73 sig_type=std_logic lab=WA}
-C {lab_pin.sym} 1000 430 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 400 0 0 {name=cj_wb m=1 value=27f}
-C {lab_pin.sym} 1200 370 0 1 {name=l77 sig_type=std_logic lab=WB}
-C {lab_pin.sym} 1200 430 0 1 {name=l78 sig_type=std_logic lab=VSS}
