@@ -16,8 +16,10 @@ second reading of the plan added the cases R1 to R3. The first cut was then
 read again with its regulation waveforms, and the rows 15, 17 and 25 come
 from that reading. The rows 16, 18 to 20, 23 and 24 come from the reading
 of the change that put the logic on its own rail, and the rows 26 to 30
-from the reading of the whole rail in the CI run of commit f85bdc9. Every fault changed the plan and none eased a
-requirement.
+from the reading of the whole rail in the CI run of commit f85bdc9. The
+rows 31 and 32 come from a reading of the regulation waveforms of commit
+9403063 with the pump's wells and flying nodes written out. Every fault
+changed the plan and none eased a requirement.
 
 2. Faults
 ---------
@@ -399,7 +401,8 @@ the same day on the first cut.
        junctions are the kit's diodes in the pump netlist (entry 58).
      - well_forward (project row, regulation bench, whole run, at most
        0.3 V): 0.024, 0.024 and 0.020 V at tt, ss_cold and ff_hot, worst at
-       stage 2's deep n-well at the first enable (runs of 2026-12-25).
+       stage 2's deep n-well at the first enable (runs of 2026-12-25). The
+       figure then covered the kit diodes alone (row 31).
    * - 28
      - The V1 droop figure mixes the burst's charge sharing with leakage.
      - low
@@ -432,3 +435,37 @@ the same day on the first cut.
      - 107,232 time points and 14.2 CPU minutes at tt (regulation bench,
        run of 2026-12-25). CI took 51.2 minutes against the 45 aimed at
        (CI run of commit 487f22f), which stays on the pending list.
+   * - 31
+     - The serial PMOS n-wells lag their flying nodes at each enable, so
+       XMPA's drain junction is forward-biased by 1.02 V at tt, and the
+       junction figure covers only the deep n-well diodes, whose cathodes
+       never fall below VSS. The serial wells and the divider's p-well are
+       linear capacitors.
+     - high
+     - The junction figure covers every MOS source and drain junction to
+       its bulk and every kit diode. The serial PMOS n-wells are ports with
+       the kit's pd2nw diodes in the pump netlist, the well switches are
+       24/0.5 and the stage-2 gate inverters 8/0.5 and 4/0.5 (entry 61).
+       The divider keeps its linear p-well capacitor, because the kit's
+       pw2dn diode with its anode off ground stops ngspice (entry 60).
+     - tests/stress.test: a forward NMOS and a forward PMOS junction found
+       with their signs in either device order, every junction reverse
+       reading negative, a missing terminal failing. well_forward
+       (regulation bench, whole run): 1.096, 1.153 and 0.946 V at tt,
+       ss_cold and ff_hot against 0.3 V, at the stage-2 gate-inverter
+       PMOS drain above its serial PMOS well during start-up; the serial
+       wells lag by at most 0.70 V at tt against 1.02 V (runs of
+       2026-12-25, design of commit f4390df). Three attempts (entries 61
+       to 63) left four junctions over the limit, which need a change of
+       the pump's rest state and well arrangement, so the row is on the
+       pending list.
+   * - 32
+     - The pump current is measured with VDD-level phases, while clkgen
+       drives the clock drivers from VDDL (1.30 to 1.45 V).
+     - medium
+     - None needed. The stage pair still covers the 50 uA load with
+       margin at the weakest corner.
+     - doubler_current bench at ss_cold with 1.40 V phases (scratch copy,
+       outside CI): 114.9 uA at 4.2 V against 120.5 uA with VDD-level
+       phases and the 80 uA row (runs of 2026-12-25, design of commit
+       f4390df); 97.6 uA with the pump of commit 9403063.
