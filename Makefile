@@ -11,6 +11,7 @@ CORNER  ?= tt
 REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_shift)' \
                      'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)' \
                      'i(vload)'
+BAND_VECTORS       = 'v(vout)' 'v(xdut.hold)' 'v(en)' 'v(load_on)' 'v(done)'
 
 .PHONY: all schematics netlist rtl synth stress test sim signoff crossings clean
 
@@ -35,6 +36,7 @@ synth:
 
 stress: netlist
 	$(TCLSH) scripts/save_nodes.tcl regulation $(REGULATION_VECTORS)
+	$(TCLSH) scripts/save_nodes.tcl band $(BAND_VECTORS)
 
 # The tests read only their own cases, so they need no build
 test:

@@ -14,6 +14,9 @@ namespace eval regulation {
 
     # Sequence times the windows are built on
     variable sequence  {t_arm t_dis1 t_dis2}
+
+    # The same for the band bench, which has one enable and no disable
+    variable band_sequence {t_arm}
 }
 
 # ----------------------------------------------------------------------------
@@ -156,12 +159,71 @@ proc regulation::windows {time vout hold en load_on vdd sequence} {
     }
 
     set step_at [measure::first_crossing $time $load_on 0.5 fall $t_arm $t_dis1]
-    set loaded [measure::hold_span $time $hold $half \
-        [expr {$first + [lindex $starts 0] + $settle}] $step_at]
-    set unloaded [measure::hold_span $time $hold $half [expr {$step_at - 5e-9}] $t_dis1]
+    set loads [load_windows $time $hold $vdd \
+        [expr {$first + [lindex $starts 0] + $settle}] $step_at $t_dis1]
 
     dict create enables $enables starts $starts crossings $crossings \
-        step $step_at loaded $loaded unloaded $unloaded
+        step $step_at {*}$loads
+}
+
+# Whole hold periods at each load: loaded from a settled time to the load
+# step, unloaded from the step to the end. The step comes on a HOLD rising
+# edge, which opens the unloaded window. Returns a dict of loaded and
+# unloaded, each {from to periods}.
+proc regulation::load_windows {time hold vdd settled step_at end} {
+    set half [expr {0.5 * $vdd}]
+    set loaded [measure::hold_span $time $hold $half $settled $step_at]
+    set unloaded [measure::hold_span $time $hold $half [expr {$step_at - 5e-9}] $end]
+    dict create loaded $loaded unloaded $unloaded
+}
+
+# Windows of the band bench: one enable, the load step after t_arm (a dict
+# of t_arm) and the unloaded window to the end of the run. Returns the
+# same dict as windows, with one enable.
+proc regulation::band_windows {time vout hold en load_on vdd sequence} {
+    variable band_low
+    variable target
+    variable settle
+    set t_arm [dict get $sequence t_arm]
+    set half [expr {0.5 * $vdd}]
+    set end [lindex $time end]
+
+    set enables [measure::crossings $time $en $half rise]
+    if {[llength $enables] != 1} {
+        error "regulation: expected one enable, found [llength $enables]"
+    }
+    set disables [measure::crossings $time $en $half fall]
+    if {[llength $disables] > 0} {
+        error "regulation: EN falls at [lindex $disables 0], so the unloaded window has no end of its own"
+    }
+    set enable [lindex $enables 0]
+    if {!($enable < $t_arm && $t_arm < $end)} {
+        error "regulation: the enable at $enable and the end at $end do not fit t_arm $t_arm"
+    }
+
+    set start [measure::startup_time $time $vout $enable $band_low $t_arm]
+    set crossing [measure::first_crossing $time $vout $target rise $enable $t_arm]
+    set step_at [measure::first_crossing $time $load_on 0.5 fall $t_arm $end]
+    set loads [load_windows $time $hold $vdd [expr {$enable + $start + $settle}] $step_at $end]
+
+    dict create enables $enables starts [list $start] crossings [list $crossing] \
+        step $step_at {*}$loads
+}
+
+# Output mean and ripple over each load window, as {name value format}
+# triples in the order printed: each figure under its own name and under
+# the name shared by both loads.
+proc regulation::window_figures {time vout windows} {
+    set result {}
+    foreach {label key} {50ua loaded 0ua unloaded} {
+        lassign [dict get $windows $key] from to count
+        set mean [measure::average $time $vout $from $to]
+        set ripple [expr {[measure::peak_to_peak $time $vout $from $to] * 1e3}]
+        lappend result vout_mean $mean %.4g ripple_mv $ripple %.4g \
+            vout_mean_$label $mean %.4g ripple_${label}_mv $ripple %.4g \
+            hold_periods_$label $count %d
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------
@@ -223,4 +285,16 @@ proc regulation::cpu_minutes {log} {
         error "regulation: the analysis time '$seconds' is no positive number"
     }
     return [expr {$seconds / 60.0}]
+}
+
+# The same from run.log in a run folder
+proc regulation::run_cpu_minutes {dir} {
+    set path [file join $dir run.log]
+    if {![file exists $path]} {
+        error "regulation: run log $path is missing"
+    }
+    set fh [open $path]
+    set log [read $fh]
+    close $fh
+    return [cpu_minutes $log]
 }

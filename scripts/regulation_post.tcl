@@ -51,15 +51,8 @@ if {[catch {
         figure t_start_us [expr {$start * 1e6}]
     }
 
-    foreach {label span} [list 50ua [dict get $windows loaded] 0ua [dict get $windows unloaded]] {
-        lassign $span from to count
-        set mean [measure::average $time $vout $from $to]
-        set ripple [measure::peak_to_peak $time $vout $from $to]
-        figure vout_mean $mean
-        figure ripple_mv [expr {$ripple * 1e3}]
-        figure vout_mean_$label $mean
-        figure ripple_${label}_mv [expr {$ripple * 1e3}]
-        figure hold_periods_$label $count %d
+    foreach {name value format} [regulation::window_figures $time $vout $windows] {
+        figure $name $value $format
     }
 
     # ------------------------------------------------------------------------
@@ -121,10 +114,7 @@ if {[catch {
 # analysis time.
 
 if {[catch {
-    set fh [open [file join $dir run.log]]
-    set log [read $fh]
-    close $fh
-    figure cpu_min [regulation::cpu_minutes $log]
+    figure cpu_min [regulation::run_cpu_minutes $dir]
 } message]} {
     fail $message
 }

@@ -234,6 +234,84 @@ test windows-6 {a sequence that does not fit the enables fails} -body {
 } -returnCodes error -match glob -result {*do not fit*}
 
 # ----------------------------------------------------------------------------
+# Band bench windows
+# ----------------------------------------------------------------------------
+# One enable at 0.5 us and no disable. VOUT ramps and follows the sawtooth
+# of sequence_case until the run ends at end_at, with HOLD rising 2 ns
+# after each peak, and load_on falls 1 ns after the HOLD edge at 3 us.
+
+proc band_case {end_at {disable 0}} {
+    set en {0 0  0.5e-6 0  0.501e-6 1.8}
+    if {$disable} {
+        lappend en 4.2e-6 1.8  4.201e-6 0
+    }
+    lappend en $end_at [lindex $en end]
+    set vout {0 0  0.5e-6 0  1.5e-6 4.3}
+    set hold {0 0}
+    for {set peak 2.0e-6} {$peak < $end_at - 1e-9} {set peak [expr {$peak + 0.5e-6}]} {
+        lappend vout [expr {$peak - 0.1e-6}] 4.1 $peak 4.3
+        lappend hold [expr {$peak - 0.5e-6}] 1.8 [expr {$peak - 0.1e-6}] 1.8 \
+                     [expr {$peak - 0.099e-6}] 0 $peak 0 [expr {$peak + 2e-9}] 1.8
+    }
+    lappend vout $end_at 4.2
+    lappend hold $end_at 1.8
+    set load_on [list 0 1  3.001e-6 1  3.002e-6 0  $end_at 0]
+    pwl_set $en $vout $hold $load_on
+}
+
+test band-1 {one enable, the loaded window to the step and the unloaded one to the end} -body {
+    lassign [band_case 5.3e-6] time en vout hold load_on
+    set windows [regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}]
+    lassign [dict get $windows loaded] from to count
+    lassign [dict get $windows unloaded] from0 to0 count0
+    list [llength [dict get $windows enables]] \
+         [near [lindex [dict get $windows starts] 0] [expr {3.99 / 4.3e6 - 0.5e-9}] 1e-15] \
+         [near $from 2.001e-6 1e-15] [near $to 3.001e-6 1e-15] $count \
+         [near $from0 3.001e-6 1e-15] [near $to0 5.001e-6 1e-15] $count0
+} -result {1 1 1 1 2 1 1 4}
+
+test band-2 {a run that ends inside the first period at 0 uA fails} -body {
+    lassign [band_case 3.3e-6] time en vout hold load_on
+    regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}
+} -returnCodes error -match glob -result {*holds no whole hold period (1 hold edges)*}
+
+test band-6 {a run that stops just after the edge closing the first period at 0 uA gives that period} -body {
+    lassign [band_case 3.507e-6] time en vout hold load_on
+    set windows [regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}]
+    lassign [dict get $windows unloaded] from0 to0 count0
+    list [near $from0 3.001e-6 1e-15] [near $to0 3.501e-6 1e-15] $count0
+} -result {1 1 1}
+
+test band-3 {a disable fails} -body {
+    lassign [band_case 5.3e-6 1] time en vout hold load_on
+    regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}
+} -returnCodes error -match glob -result {*EN falls at 4.20*}
+
+test band-4 {t_arm after the end of the run fails} -body {
+    lassign [band_case 5.3e-6] time en vout hold load_on
+    regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 6e-6}
+} -returnCodes error -match glob -result {*do not fit t_arm 6e-6*}
+
+test band-5 {the regulation bench's two enables fail} -body {
+    lassign [sequence_case] time en vout hold load_on
+    regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}
+} -returnCodes error -match glob -result {*expected one enable, found 2*}
+
+test figures-1 {mean and ripple of each window under both names, 50 uA first} -body {
+    lassign [band_case 5.3e-6] time en vout hold load_on
+    set windows [regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}]
+    set names {}
+    set values {}
+    foreach {name value format} [regulation::window_figures $time $vout $windows] {
+        lappend names $name
+        lappend values $value
+    }
+    # Each whole period from 2 ns after a peak averages 4.2 V
+    list $names [near [lindex $values 0] 4.2 2e-3] [near [lindex $values 1] 200 1e-6] \
+        [lindex $values 4] [lindex $values 9]
+} -result {{vout_mean ripple_mv vout_mean_50ua ripple_50ua_mv hold_periods_50ua vout_mean ripple_mv vout_mean_0ua ripple_0ua_mv hold_periods_0ua} 1 1 2 4}
+
+# ----------------------------------------------------------------------------
 # Codes and their enables
 # ----------------------------------------------------------------------------
 
@@ -285,17 +363,25 @@ test cpu-3 {a garbled analysis time fails} -body {
     regulation::cpu_minutes "Total analysis time (seconds) = 15x2.49\n"
 } -returnCodes error -match glob -result {*'15x2.49' is no positive number*}
 
+test cpu-4 {a run folder without its log fails} -setup {
+    set dir [makeDirectory no_log_run]
+} -body {
+    regulation::run_cpu_minutes $dir
+} -cleanup {
+    removeDirectory no_log_run
+} -returnCodes error -match glob -result {*run.log is missing*}
+
 # ----------------------------------------------------------------------------
-# Post script on a broken run folder
+# Post scripts on a broken run folder
 # ----------------------------------------------------------------------------
 
-proc run_post {files} {
+proc run_post {files {script regulation_post.tcl}} {
     set dir [makeDirectory regulation_run]
     foreach file $files { file copy -force [file join $::cases $file] [file join $dir run.sp] }
     set ::env(SIGNOFF_DIR) $dir
     set ::env(SIGNOFF_VDD) 1.8
     set code [catch {exec [info nameofexecutable] \
-        [file join $::root scripts regulation_post.tcl] 2>@1} output]
+        [file join $::root scripts $script] 2>@1} output]
     removeDirectory regulation_run
     list $code $output
 }
@@ -308,6 +394,11 @@ test post-1 {a run folder without the deck fails} -body {
 test post-2 {a run folder without the waveforms fails} -body {
     lassign [run_post {regulation_run.sp}] code output
     list $code [string match "*regulation.txt is missing*" $output]
+} -result {1 1}
+
+test post-3 {a band run folder without the waveforms fails} -body {
+    lassign [run_post {regulation_run.sp} band_post.tcl] code output
+    list $code [string match "*band.txt is missing*" $output]
 } -result {1 1}
 
 cleanupTests

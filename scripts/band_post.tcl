@@ -1,0 +1,65 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# band_post.tcl  figures of the output band testbench
+# ----------------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here measure.tcl]
+source [file join $here regulation.tcl]
+
+proc figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+proc fail {message} {
+    puts stderr "band_post: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set dir $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+
+# ----------------------------------------------------------------------------
+# Start-up and regulation at 50 uA and at 0 uA
+# ----------------------------------------------------------------------------
+
+if {[catch {
+    set sequence [regulation::deck_params [file join $dir run.sp] $regulation::band_sequence]
+    set wave [measure::read_table [file join $dir band.txt] {vout hold en load_on}]
+    foreach name {time vout hold en load_on} {
+        set $name [dict get $wave $name]
+    }
+
+    set windows [regulation::band_windows $time $vout $hold $en $load_on $vdd $sequence]
+    figure t_start_us [expr {[lindex [dict get $windows starts] 0] * 1e6}]
+    foreach {name value format} [regulation::window_figures $time $vout $windows] {
+        figure $name $value $format
+    }
+} message]} {
+    fail $message
+}
+
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+
+if {[catch {
+    exec [info nameofexecutable] [file join $here stress_post.tcl] >@ stdout 2>@ stderr
+}]} {
+    fail "device stress failed"
+}
+
+# ----------------------------------------------------------------------------
+# CPU time of the simulation
+# ----------------------------------------------------------------------------
+
+if {[catch {
+    figure cpu_min [regulation::run_cpu_minutes $dir]
+} message]} {
+    fail $message
+}
