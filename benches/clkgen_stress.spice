@@ -100,9 +100,11 @@ cclkc   clkc    0  15f
 clclk   lclk    0  20f
 cen_l   en_l    0  30f
 
-* TM_SDO carries its route only, because the counter has no output buffer
-* for the tester's 5 pF yet.
-cw_sdo  tm_sdo  0  20f
+* Tester load and route
+* The counter's netlist holds the pin driver, so TM_SDO carries the
+* tester's 5 pF, and both reads draw their edges from VDDL.
+ctester  tm_sdo  0  5p
+cw_sdo   tm_sdo  0  20f
 
 * ----------------------------------------------------------------------------
 * Rail load

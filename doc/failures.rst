@@ -794,3 +794,35 @@ flying node and its discharged n-well, rests 0.69 V above that well. These
 need an architecture change, such as a rest state with the flying nodes held
 at the stage input and stage 2's wells above the stage-1 flying nodes, and a
 start-up that limits the first transfers.
+
+64. TM_SDO read one bit late at ss_cold
+---------------------------------------
+
+With four buf_16 on VDDL driving the tester's 5 pF, the code 01010101 was
+read back as 01001010 at ss_cold, with EN high and with EN low (tester_pin
+bench, ss_cold, run of 2026-12-25). The same bench read it without error
+at tt and ff_hot. Each rising edge of TM_SDO takes about 7 pC from the
+regulator's decoupling, which the regulator restores only over some
+100 ns, so the four rising edges of one read pull VDDL from 1.46 to 1.21 V
+at ss_cold (and by 402 mV at tt). At 1.21 V every stage of the readout
+path slows. LCLK follows the CLK rising edge by 5.9 ns instead of 2.2 ns,
+code[7] by 11.5 ns instead of 4.7 ns, and a rising TM_SDO reaches 80% of
+VDDL up to 20 ns after the edge, while the tester samples on the CLK
+falling edge 10 ns after it. From the fourth bit on, each sample reads the
+bit before. A larger driver cannot help, because the droop is set by the
+charge and code[7] itself switches after the sample, and eight buf_16
+still read 9 bits wrong (scratch run of the same day). This is not fixed.
+The pin's charge must come from VDD, through a driver of g5v0d10v5
+devices on VDD as the pump's clock drivers are, or VDDL needs about ten
+times its decoupling, or the tester must sample a whole cycle after the
+shifting edge.
+
+65. Transistor counter miscounts with a 1 ns largest step
+---------------------------------------------------------
+
+With a largest time step of 1 ns in place of 0.1 ns, the synthesised
+counter in the tester_pin bench jumped from 51 to 116 and from 145 to 150
+while counting at ff_hot and held 153 in place of 85 (scratch runs of
+2026-12-25). At tt both steps gave the same code and the same figures, and
+the 1 ns step saved only 6% of the CPU time. The cause inside the cells
+was not traced. The tester_pin bench keeps the 0.1 ns step.
