@@ -22,6 +22,7 @@ schematics:
 	$(TCLSH) xschem/generate/clkgen.tcl xschem/clkgen.sch
 	$(TCLSH) xschem/generate/ldo.tcl xschem/ldo.sch
 	$(TCLSH) xschem/generate/strongarm.tcl xschem/strongarm.sch
+	$(TCLSH) xschem/generate/sdodrv.tcl xschem/sdodrv.sch
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl

@@ -93,7 +93,8 @@ xldo   vdd vref en tm_shift vddl 0  ldo
 
 xgen   clk en rst_n tm_shift run ph1 ph2 clkc lclk en_l rst_l tm_l vddl 0  clkgen
 xcmp   tap vref clkc en_l hold run vddl 0                                 strongarm
-xcount lclk rst_l en_l hold tm_l tm_sdo vddl 0                            startup_counter
+xcount lclk rst_l en_l hold tm_l sdo_l vddl 0                             startup_counter
+xsdo   sdo_l tm_sdo vdd 0                                                 sdodrv
 xpump  ph1 ph2 v1 vout vdd 0                                              pump
 
 cclkc   clkc    0  15f
@@ -101,8 +102,7 @@ clclk   lclk    0  20f
 cen_l   en_l    0  30f
 
 * Tester load and route
-* The counter's netlist holds the pin driver, so TM_SDO carries the
-* tester's 5 pF, and both reads draw their edges from VDDL.
+* The pin driver on VDD carries the tester's 5 pF.
 ctester  tm_sdo  0  5p
 cw_sdo   tm_sdo  0  20f
 

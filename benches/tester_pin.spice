@@ -71,7 +71,8 @@ xldo   vdd vref en tm_shift vddl 0  ldo
 
 xgen   clk en rst_n tm_shift run ph1 ph2 clkc lclk en_l rst_l tm_l vddl 0  clkgen
 xcmp   tap vref clkc en_l hold run vddl 0                                 strongarm
-xcount lclk rst_l en_l hold tm_l tm_sdo vddl 0                            startup_counter
+xcount lclk rst_l en_l hold tm_l sdo_l vddl 0                             startup_counter
+xsdo   sdo_l tm_sdo vdd 0                                                 sdodrv
 
 cclkc   clkc    0  15f
 clclk   lclk    0  20f
@@ -94,7 +95,8 @@ cw_sdo   tm_sdo  0    20f
 * The code held in the flops just before the first read is the one that
 * both reads must give, so a bit lost in the first read's rotation also
 * fails the second. Each read samples TM_SDO at the eight CLK falling edges
-* after the request, as the tester does, against VDDL at that instant:
+* after the request, as the tester does, against VDD, which the pin driver
+* swings:
 * above 80% is a one, below 20% a zero, and a level between is a wrong bit.
 * A measure that fails leaves its vector at -1, and the figures are then
 * not printed, so the row fails.
@@ -104,18 +106,19 @@ set num_threads=1
 set wr_singlescale
 tran 0.02n 2500n 0 0.1n
 rusage time
-wrdata tester_pin.txt v(clk) v(en) v(tm_shift) v(lclk) v(tm_l) v(hold) v(vddl) v(tm_sdo) i(vsdo) v(xcount.code_7) v(xcount.code_0)
+wrdata tester_pin.txt v(clk) v(en) v(tm_shift) v(lclk) v(tm_l) v(hold) v(vddl) v(tm_sdo) i(vsdo) v(sdo_l) v(xcount.code_0)
 write stress.raw
 
 let half = vsup / 2
 let broken = 0
 
 * Code held
+* code[7] is the counter's TM_SDO output, SDO_L here.
 meas tran rail find v(vddl) at=$&t_rd1
 let held = 0
-foreach bit 7 6 5 4 3 2 1 0
+foreach node sdo_l xcount.code_6 xcount.code_5 xcount.code_4 xcount.code_3 xcount.code_2 xcount.code_1 xcount.code_0
     let level = -1
-    meas tran level find v(xcount.code_$bit) at=$&t_rd1
+    meas tran level find v($node) at=$&t_rd1
     if level < -0.5
         let broken = 1
     end
@@ -165,8 +168,7 @@ foreach start $&t_rd1 $&t_rd2
             let t_bit = t_request
         end
         meas tran level find v(tm_sdo) at=$&t_bit
-        meas tran rail find v(vddl) at=$&t_bit
-        let fraction = level / rail
+        let fraction = level / vsup
         if expected = 1
             let margin = fraction
         else

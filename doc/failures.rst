@@ -811,11 +811,8 @@ VDDL up to 20 ns after the edge, while the tester samples on the CLK
 falling edge 10 ns after it. From the fourth bit on, each sample reads the
 bit before. A larger driver cannot help, because the droop is set by the
 charge and code[7] itself switches after the sample, and eight buf_16
-still read 9 bits wrong (scratch run of the same day). This is not fixed.
-The pin's charge must come from VDD, through a driver of g5v0d10v5
-devices on VDD as the pump's clock drivers are, or VDDL needs about ten
-times its decoupling, or the tester must sample a whole cycle after the
-shifting edge.
+still read 9 bits wrong (scratch run of the same day). The pin's charge
+now comes from VDD (entry 66).
 
 65. Transistor counter miscounts with a 1 ns largest step
 ---------------------------------------------------------
@@ -826,3 +823,18 @@ while counting at ff_hot and held 153 in place of 85 (scratch runs of
 2026-12-25). At tt both steps gave the same code and the same figures, and
 the 1 ns step saved only 6% of the CPU time. The cause inside the cells
 was not traced. The tester_pin bench keeps the 0.1 ns step.
+
+66. TM_SDO driver moved to VDD
+------------------------------
+
+The four buf_16 of entry 64 were removed from the counter's netlist, and
+TM_SDO is driven from VDD by a taper of four g5v0d10v5 inverters
+(sdodrv, output stage 128/0.5 and 32/0.5) at the top level, as the pump's
+clock drivers are, so the pin's charge no longer comes from VDDL. The
+counter's code[7] flop drives only the taper's 2/0.5 and 1/0.5 input. The
+tester_pin bench reads 01010101 without a wrong bit at tt, ss_cold and
+ff_hot with EN high and with EN low, VDDL droops by 40 to 77 mV over a
+read against 288 to 414 mV before, and the peak pin current is 2.3 to
+5.8 mA (runs of 2026-12-25). At ss_cold the first bit still reaches only
+84% of VDD at the tester's sample on the CLK falling edge, 10 ns after the
+shifting edge, because the thick-oxide taper adds about 3.5 ns at 1.62 V.

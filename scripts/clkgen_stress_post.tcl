@@ -265,7 +265,7 @@ if {[catch {
             if {[measure::value_at $time $tm_l $edge] > $mid} { incr shifts }
         }
         set code [measure::read_code $time $tm_sdo $clk $tm_shift $vdd \
-            [expr {$start - 1e-9}] $stop $vddl]
+            [expr {$start - 1e-9}] $stop]
         set after 0
         foreach name {tm_sdo code6 code5 code4 code3 code2 code1 code0} {
             set bit [expr {[measure::value_at $time [dict get $wave $name] $stop] > $mid}]

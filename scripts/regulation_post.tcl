@@ -84,9 +84,11 @@ if {[catch {
     # ------------------------------------------------------------------------
     # Tester codes
     # ------------------------------------------------------------------------
-    # The first code is read with EN low, the second with EN high.
+    # The first code is read with EN low, the second with EN high. The pin
+    # driver swings TM_SDO to VDD.
 
-    foreach read [regulation::codes $time $tm_sdo $clk $tm_shift $vddl $vdd \
+    set rail [lrepeat [llength $time] $vdd]
+    foreach read [regulation::codes $time $tm_sdo $clk $tm_shift $rail $vdd \
             [dict get $windows enables] [dict get $windows crossings] $period] {
         lassign $read code error
         figure code $code %d

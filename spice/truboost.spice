@@ -32,7 +32,11 @@ xdis     VOUT V1 EN_L VDD VSS                           discharge
 * Start-up counter
 * ----------------------------------------------------------------------------
 
-xcount   LCLK RST_L EN_L HOLD TM_L TM_SDO VDDL VSS  startup_counter_cosim
+xcount   LCLK RST_L EN_L HOLD TM_L SDO_L VDDL VSS   startup_counter_cosim
+
+* Pin driver
+* The tester's 5 pF takes its charge from VDD, not from the logic rail.
+xsdo     SDO_L TM_SDO VDD VSS                       sdodrv
 
 * Counter pin loads
 * The bridges load nothing, so the clock, hold and test inputs of the
@@ -56,5 +60,6 @@ cw_en_l   EN_L   VSS  30f
 cw_vddl   VDDL   VSS  50f
 cw_vref   VREF   VSS  15f
 cw_vout   VOUT   VSS  60f
+cw_sdo_l  SDO_L  VSS  10f
 
 .ends truboost

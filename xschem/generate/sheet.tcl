@@ -194,14 +194,15 @@ proc sheet::gate_fet {style kind drain gate source width {length {}} args} {
         -y [expr {$::sheet::y + [dict get $options -dy]}] -hv [dict get $style hv]
 }
 
-# Options: -wn, -wp, -ln, -lp, -note
+# Options: -wn, -wp, -ln, -lp, -note, -nfn, -nfp
 proc sheet::inv {style in out args} {
-    set options [dict merge {-wn 0.42 -wp 0.84 -ln {} -lp {} -note {}} $args]
+    set options [dict merge {-wn 0.42 -wp 0.84 -ln {} -lp {} -note {} -nfn 1 -nfp 1} $args]
     set vdd [dict get $style vdd]
     set vss [dict get $style vss]
     gate_fet $style p $out $in $vdd [dict get $options -wp] [dict get $options -lp] \
-        -note [dict get $options -note] -dy -80
-    gate_fet $style n $out $in $vss [dict get $options -wn] [dict get $options -ln] -dy 60
+        -note [dict get $options -note] -dy -80 -nf [dict get $options -nfp]
+    gate_fet $style n $out $in $vss [dict get $options -wn] [dict get $options -ln] -dy 60 \
+        -nf [dict get $options -nfn]
     step
 }
 

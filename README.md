@@ -1,6 +1,6 @@
 # truboost
 
-truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled about 0.44 V below VSS. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L.
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled about 0.44 V below VSS. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L. The tester pin TM_SDO is driven from VDD by a taper of g5v0d10v5 inverters (`sdodrv`), because the tester's 5 pF drew about 7 pC from VDDL at each rising edge and slowed the shift past the tester's sample at ss_cold, so TM_SDO swings to VDD.
 
 ## 1. Block diagram
 
@@ -15,7 +15,7 @@ The signal flow is shown below.
       │     ▲ TAP          ▲ VREF (1.3 pF on chip)                                                                  │
       │     └─[divider 11:3, high-side switch, 3:11 compensation]───────────────────────────────────────────────────┤
       │                                          [discharge: VOUT and V1]───────────────────────────────────────────┘
-      └─ LCLK ─[startup_counter]─ TM_SDO      (EN_L, RST_L, TM_L from clkgen, HOLD in)
+      └─ LCLK ─[startup_counter]─[sdodrv on VDD]─ TM_SDO      (EN_L, RST_L, TM_L from clkgen, HOLD in)
 ```
 
 ## 2. Results
@@ -75,7 +75,7 @@ The sources are arranged as follows.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge, ldo; clkgen, ldo and strongarm are typed out by the Tcl generators in `xschem/generate/` |
+| `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge, ldo, sdodrv; clkgen, ldo, strongarm and sdodrv are typed out by the Tcl generators in `xschem/generate/` |
 | `spice/` | hand-written levels above the leaves: pump, truboost, the d_cosim wrapper of the counter |
 | `rtl/` | start-up counter in SystemVerilog |
 | `benches/` | ngspice testbenches |
