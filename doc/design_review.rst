@@ -434,7 +434,11 @@ the same day on the first cut.
        no build or PDK, CI builds once, and the generators are Tcl.
      - 107,232 time points and 14.2 CPU minutes at tt (regulation bench,
        run of 2026-12-25). CI took 51.2 minutes against the 45 aimed at
-       (CI run of commit 487f22f), which stays on the pending list.
+       (CI run of commit 487f22f). With the mismatch samples of the
+       output band on the shorter band bench and a 0.2 ns largest step in
+       clkgen_stress, CI took 32.4 minutes (CI run of commit b5cfc10);
+       the regulation bench's 17.6 CPU minutes at tt stay on the pending
+       list.
    * - 31
      - The serial PMOS n-wells lag their flying nodes at each enable, so
        XMPA's drain junction is forward-biased by 1.02 V at tt, and the

@@ -20,41 +20,46 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from single-bench sign-off simulations (`signoff sim`, runs of 2026-12-25) of the design of commit d0b8ba2 on schematic netlists, with the logic on VDDL at 1.5 V from the regulator and the kit's junction diodes on the pump's deep n-wells. The CI run of commit 487f22f (2026-12-25, `.ci/run` on a clean clone with HOME unset) gave the same value for every figure of the table that it judges, with 31 of 37 items met (the six open ones are the model, logic and flow rows), the planted divider fault caught, a mismatch-sample output mean of 4.192 to 4.245 V and a comparator offset sigma of 2.63 mV. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench. A row marked pending is on the pending list with its best figure and reason.
+The figures below come from the CI run of commit b5cfc10 (2026-12-25, `.ci/run` on a clean clone with HOME unset, 32.4 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN with every row met in the CI run of commit 487f22f still met except well_forward, which now covers every junction, the planted divider fault caught, a mismatch-sample output mean of 4.210 to 4.276 V over the ten samples of the band bench, and a comparator offset sigma of 2.63 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure, all on the pending list. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, vout_band | 3.99 to 4.41 V | 4.220, 4.223 V | 4.194, 4.211 V | 4.243, 4.242 V | regulation |
-| ripple | at most 200 mV | 66, 58 mV | 47, 27 mV | 113, 94 mV | regulation |
-| startup | at most 3 us | 0.774, 0.745 us | 1.387, 1.298 us | 0.534, 0.523 us | regulation |
-| supply_current | at most 400 uA at tt | 290.7 uA | | | regulation |
-| tester_code | -2 to 2 cycles | -0.31, -1.17 | -0.41, -0.10 | +0.11, -0.28 | regulation |
-| efficiency (stretch) | at least 50% at tt | 40.3% (missed) | | | regulation |
-| stress_lv | at most 1.98 V | 1.662 V | 1.811 V | 1.698 V | regulation |
-| stress_hv | at most 5.5 V | 4.442 V | 4.412 V | 4.496 V | regulation |
-| well_forward (project) | at most 0.3 V | 0.024 V | 0.025 V | 0.020 V | regulation |
-| tap_error (project) | within 1 mV | -0.57, -0.54 mV | +0.24, +0.18 mV | +0.03, +0.06 mV | divider |
+| function_tt, vout_band | 3.99 to 4.41 V | 4.223, 4.218 V | 4.197, 4.213 V | 4.245, 4.244 V | regulation |
+| ripple | at most 200 mV | 122, 53 mV | 49, 28 mV | 130, 99 mV | regulation |
+| startup | at most 3 us | 0.774, 0.751 us | 1.369, 1.296 us | 0.534, 0.523 us | regulation |
+| supply_current | at most 400 uA at tt | 283.9 uA | | | regulation |
+| tester_code | -2 to 2 cycles | -0.29, -0.17 | +0.56, +0.03 | +0.19, -0.28 | regulation |
+| efficiency (stretch) | at least 50% at tt | 41.3% (missed) | | | regulation |
+| stress_lv | at most 1.98 V | 1.662 V | 1.808 V | 1.697 V | regulation |
+| stress_hv | at most 5.5 V | 4.454 V | 4.406 V | 4.502 V | regulation |
+| well_forward (project) | at most 0.3 V | 1.096 V (pending) | 1.151 V (pending) | 0.944 V (pending) | regulation |
+| tap_error (project) | within 1 mV | -0.62, -0.62 mV | +0.21, +0.21 mV | +0.07, +0.07 mV | divider |
 | ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 54.9 degrees (1.98 V) | 51.3 degrees (1.98 V) | 46.5 degrees (1.8 V) | ldo |
-| disabled_current | at most 5 uA at ff_hot | | | 1.12 uA | disabled |
-| disabled_clock_delta (project) | within 0.1 uA | 0.001 uA | | 0.000 uA | disabled |
-| pump_current (project) | at least 80 uA at 4.2 V | 327.1 uA | 103.6 uA | 550.4 uA | doubler_current |
-| pump_supply_ratio (project) | at most 7 at tt | 4.53 | | | doubler_current |
-| phase_nonoverlap (project) | at least 0 ns | 1.047 ns | 1.403 ns | 0.779 ns | clkgen_stress |
-| plate_skew (project) | at most 0.5 ns | 0.209 ns | 0.394 ns | 0.129 ns | clkgen_stress |
-| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.853 V | 1.915 V | 1.719 V | clkgen_stress |
+| disabled_current | at most 5 uA at ff_hot | | | 2.03 uA | disabled |
+| disabled_clock_delta (project) | within 0.1 uA | 0.001 uA | 0.001 uA | 0.000 uA | disabled |
+| pump_current (project) | at least 80 uA at 4.2 V | 335.3 uA | 120.5 uA | 555.1 uA | doubler_current |
+| pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
+| phase_nonoverlap (project) | at least 0 ns | 1.073 ns | 1.400 ns | 0.799 ns | clkgen_stress |
+| plate_skew (project) | at most 0.5 ns | 0.220 ns | 0.387 ns | 0.141 ns | clkgen_stress |
+| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.868 V | 1.911 V | 1.765 V | clkgen_stress |
+| tester_pin_bits (project) | 0 bits | 0 | 0 | 0 | tester_pin |
 | model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
-The divider's tap now tracks the start-up ramp to within 0.6 mV at the first 4.2 V crossing, so every code error is within 1.2 cycles, where ss_cold read +2.00 before (CI run of commit 6dc25b0). The output still overshoots to about 4.34 V at tt after the first hold, because HOLD falls for single cycles while VDDL dips to about 1.40 V at the enable step (the regulator's targets on the pending list). The deep n-well of each doubler stage is tied to its own p-well at the stage input, not to the switched PMOS well as first planned, so no p-well junction remains and the largest forward bias of any well junction over the whole regulation run is 25 mV. The kit's diodes cost the pump about 10 uA at ss_cold and add about 9 uA of supply current at tt, most likely from their sidewall capacitance. The disabled current at ff_hot fell from 3.16 to 1.12 uA with the divider's and the wells' changes; which part of the change lowered it was not traced. The rows that the sign-off run judges but the table leaves out (the mismatch samples, the comparator offset and the stress rows of the other benches) are in its own table, `build/signoff/truboost/spec/table.md`.
+The junction figure well_forward is the largest forward bias over time of every MOS source and drain junction to its bulk and of every kit diode in the netlist, printed with the worst device, its terminals and the time. It reads about 1 V at every corner, at the stage-2 gate-inverter PMOS drain above its serial PMOS well during start-up, while V1 is still below VDD. The serial PMOS wells themselves now lag their flying nodes by at most 0.70 V at tt, against 1.02 V before their switches were widened to 24/0.5, and the cross-coupled NMOS drains, the resting stage-1 flying nodes and stage 2's resting gate nodes are also over the limit. Three recorded attempts showed that sizing cannot bring these within 0.3 V, and the fix needs a change of the pump's rest state and well arrangement, so the row stays on the pending list with the attempts. The other benches that print the figure read 0.29 to 0.34 V (divider), 0.42 to 0.46 V (tester_pin, inside the kit's flip-flops just after EN falls), 0.66 to 0.86 V (disabled), 0.66 to 1.07 V (clkgen_stress), 0.96 to 1.17 V (doubler_current) and 1.10 V (band), same CI run. The divider's p-well junction is still a linear capacitor, because the kit's pw2dn diode with its anode off ground stops ngspice.
 
-The logic rail's regulator holds VDDL with 12 to 14 mV of ripple at 60 uA, 1.41 to 1.45 V on average, and draws 12.3 to 14.8 uA with EN high and 0.48 to 0.98 uA with EN low (ldo bench, runs of 2026-12-25). From rest VDDL is 1.46 to 1.50 V 0.4 us after a 100 ns supply ramp and 1.42 to 1.48 V 0.4 us after an 8 us ramp. It does not yet meet all of its own design targets, which the pending list gives.
+The wider well switches and the stage-2 gate inverters of 8/0.5 and 4/0.5 raise the pump current at 4.2 V at ss_cold from 103.6 to 120.5 uA, and with the 1.40 V phases that clkgen gives from VDDL it is 114.9 uA (doubler_current at ss_cold with its phases set to 1.40 V in a scratch copy, run of 2026-12-25). The disabled current at ff_hot rose from 1.12 to 2.03 uA with the change of the wells. The 50 uA ripple at tt and ff_hot (122 and 130 mV) is set by the overshoot to about 4.33 V after the first hold, whose cause is not yet traced. Once it has decayed, the ripple at tt is about 55 mV.
 
-The project rows hold the pump's headroom and timing, the divider's tracking and the wells. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly. tap_error is the tap less 3/14 of VOUT at the first 4.2 V crossing of each enable, with the divider driven by the regulation bench's own start-up waveforms at each corner, and well_forward is the largest anode-to-cathode voltage over time of every junction diode in the netlist.
+The tester pin TM_SDO swings to VDD through `sdodrv`. The tester_pin bench holds the code 01010101 in the transistor counter and reads it through 5 pF with EN high and with EN low, sampling on the CLK falling edge 10 ns after each shifting edge. Every bit is read correctly at every corner, VDDL droops by 40 to 77 mV over a read, and the peak pin current is 2.3 to 5.8 mA. At ss_cold the first bit reaches 84% of VDD at the sample, against the 80% the bench counts as a one.
 
-Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation saves only the MOS and diode terminals, from the list that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
+The logic rail's regulator holds VDDL with 12 to 14 mV of ripple at 60 uA, 1.41 to 1.45 V on average, and draws 12.3 to 14.8 uA with EN high and 0.48 to 0.98 uA with EN low (ldo bench, runs of 2026-12-24 and 2026-12-25). From rest VDDL is 1.46 to 1.50 V 0.4 us after a 100 ns supply ramp and 1.42 to 1.48 V 0.4 us after an 8 us ramp. It does not yet meet all of its own design targets, which the pending list gives.
 
-The regulation bench takes 107,298 accepted time points at tt and logs the CPU time of its ngspice analysis as `cpu_min`: 14.2 minutes at tt with one other simulation beside it before the junction diodes were added (107,232 points), and 23.9, 21.9 and 24.1 minutes at tt, ss_cold and ff_hot with 14 simulations on the eight cores (runs of 2026-12-25), against a budget of 8 minutes, so `regulation_cpu` stays on the pending list. In that CI run the regulation bench took 17.3, 14.3 and 16.1 CPU minutes at tt, ss_cold and ff_hot and 16.6 to 18.9 for the ten mismatch samples, and the whole of CI took 51.2 minutes of wall time on the eight cores (67 in the CI run of commit 6dc25b0), over the 45 minutes aimed at. The regulation runs fill the cores for the first 35 minutes, and the three clkgen_stress runs of about 14 minutes each start only after them, so `ci_time` is on the pending list.
+The project rows hold the pump's headroom and timing, the divider's tracking, the tester pin and the wells. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly. tap_error is the tap less 3/14 of VOUT at the first 4.2 V crossing of each enable, with the divider driven by start-up ramps that the divider bench defines for each corner from the shape of the rail's own start-up.
 
-The block testbenches were also run at the crossings of the specification's ranges (slow and hot or fast and cold at 1.62 V, and the passives against the transistors). The slow, cold crossing with resistors and capacitors high stops two testbenches and misses the regulator's phase margin and the divider's tracking, and the fast, hot crossing with them low misses the divider's tracking. The document Corner crossings gives the run and its table, and the misses are on the pending list.
+Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst, and the junction figure `well_forward_v`. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation and band save only the MOS and diode terminals, from the list that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
+
+The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 5.3 to 9.6 CPU minutes in the CI run, against 17.6, 15.3 and 18.4 minutes for the regulation bench at tt, ss_cold and ff_hot (107,070 time points at tt), which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). In the CI run the regulation and band runs started first and filled the cores for 18 minutes, the clkgen_stress and tester_pin runs followed, and the whole of CI took 32.4 minutes of wall time on the eight cores, against 51.2 minutes in the CI run of commit 487f22f.
+
+The block testbenches were also run at the crossings of the specification's ranges (slow and hot or fast and cold at 1.62 V, and the passives against the transistors). The slow, cold crossing with resistors and capacitors high stops two testbenches and misses the regulator's phase margin and the divider's tracking, and the fast, hot crossing with them low misses the divider's tracking. The document Corner crossings gives the run and its table, and the misses are on the pending list. The crossings were run on the design of commit 487f22f and have not been run again since.
 
 ## 3. Use
 
@@ -63,7 +68,7 @@ Two commands do all the set-up on a machine that has the tools below, and build 
     make sim      # the regulation testbench at the typical corner
     make test     # the measurement scripts' own tests
 
-`make sim` runs the regulation testbench once, without mismatch samples, in about 15 minutes on one core (14.2 CPU minutes of analysis at tt, run of 2026-12-25 before the junction diodes were added). `make test` needs no build and no PDK. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `CORNER=ss_cold make sim` runs another corner. `make crossings` runs the block testbenches at the corner crossings, whose results are recorded in the document Corner crossings, and `make schematics` types out the generated schematics again.
+`make sim` runs the regulation testbench once, without mismatch samples, in about 15 to 18 minutes on one core (17.6 CPU minutes of analysis at tt in the CI run of commit b5cfc10, with eight simulations at once). `make test` needs no build and no PDK. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `CORNER=ss_cold make sim` runs another corner. `make crossings` runs the block testbenches at the corner crossings, whose results are recorded in the document Corner crossings, and `make schematics` types out the generated schematics again.
 
 ## 4. Tools
 
