@@ -130,7 +130,7 @@ bload  vout  0  i = {i_load} * min(1, max(v(vout), 0) / 0.2)
 .control
 set num_threads=1
 set wr_singlescale
-* A 0.2 ns largest step gives the same edge times within 30 ps as 0.1 ns
+* A 0.2 ns largest step gave the same edge times at tt within 30 ps as 0.1 ns
 * with 28% fewer time points.
 tran 0.02n 2500n 0 0.2n
 wrdata clkgen_stress.txt v(clk) v(en) v(tm_shift) v(run) v(lclk) v(clkc) v(ph1) v(ph2) i(vdd) v(vout) v(xpump.ck1a) v(xpump.ck1b) v(xpump.ck2a) v(xpump.ck2b) v(vddl) v(hold) v(tm_l) v(tm_sdo) v(rst_n) v(en_l) v(xcount.code_0) v(xcount.code_1) v(xcount.code_2) v(xcount.code_3) v(xcount.code_4) v(xcount.code_5) v(xcount.code_6)

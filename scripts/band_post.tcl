@@ -4,25 +4,8 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
+source [file join $here post.tcl]
 source [file join $here regulation.tcl]
-
-proc figure {name value {format %.4g}} {
-    puts "$name = [format $format $value]"
-}
-
-proc fail {message} {
-    puts stderr "band_post: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-}
-set dir $::env(SIGNOFF_DIR)
-set vdd $::env(SIGNOFF_VDD)
 
 # ----------------------------------------------------------------------------
 # Start-up and regulation at 50 uA and at 0 uA
@@ -48,11 +31,7 @@ if {[catch {
 # Device stress
 # ----------------------------------------------------------------------------
 
-if {[catch {
-    exec [info nameofexecutable] [file join $here stress_post.tcl] >@ stdout 2>@ stderr
-}]} {
-    fail "device stress failed"
-}
+device_stress
 
 # ----------------------------------------------------------------------------
 # CPU time of the simulation

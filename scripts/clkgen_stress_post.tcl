@@ -4,24 +4,8 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
+source [file join $here post.tcl]
 
-proc figure {name value {format %.4g}} {
-    puts "$name = [format $format $value]"
-}
-
-proc fail {message} {
-    puts stderr "clkgen_stress_post: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-}
-set dir $::env(SIGNOFF_DIR)
-set vdd $::env(SIGNOFF_VDD)
 set half [expr {0.5 * $vdd}]
 
 # ----------------------------------------------------------------------------
@@ -286,9 +270,4 @@ if {[catch {
 # Device stress, also of clkgen and strongarm alone
 # ----------------------------------------------------------------------------
 
-if {[catch {
-    exec [info nameofexecutable] [file join $here stress_post.tcl] \
-        clkgen xgen strongarm xcmp >@ stdout 2>@ stderr
-}]} {
-    fail "device stress failed"
-}
+device_stress clkgen xgen strongarm xcmp

@@ -256,9 +256,9 @@ proc regulation::pair_reads {shifts enables crossings} {
     return $pairs
 }
 
-# Code and its error for every read, with TM_SDO read against the rail
-# that its driver swings to. Returns {code error} a read.
-proc regulation::codes {time tm_sdo clk tm_shift rail vdd enables crossings period} {
+# Code and its error for every read. The pin driver swings TM_SDO to VDD,
+# so it is read against VDD. Returns {code error} a read.
+proc regulation::codes {time tm_sdo clk tm_shift vdd enables crossings period} {
     set shifts [measure::crossings $time $tm_shift [expr {0.5 * $vdd}] rise]
     set result {}
     set pairs [pair_reads $shifts $enables $crossings]
@@ -266,7 +266,7 @@ proc regulation::codes {time tm_sdo clk tm_shift rail vdd enables crossings peri
         lassign $pair shift enable crossing
         set to [expr {$next eq "" ? [lindex $time end] : $next}]
         set code [measure::read_code $time $tm_sdo $clk $tm_shift $vdd \
-            [expr {$shift - 1e-9}] $to $rail]
+            [expr {$shift - 1e-9}] $to]
         lappend result [list $code [measure::code_error $code $enable $crossing $period]]
     }
     return $result

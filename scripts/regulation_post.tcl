@@ -4,25 +4,8 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [info script]]
-source [file join $here measure.tcl]
+source [file join $here post.tcl]
 source [file join $here regulation.tcl]
-
-proc figure {name value {format %.4g}} {
-    puts "$name = [format $format $value]"
-}
-
-proc fail {message} {
-    puts stderr "regulation_post: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-}
-set dir $::env(SIGNOFF_DIR)
-set vdd $::env(SIGNOFF_VDD)
 
 # ----------------------------------------------------------------------------
 # Deck and waveforms
@@ -84,11 +67,9 @@ if {[catch {
     # ------------------------------------------------------------------------
     # Tester codes
     # ------------------------------------------------------------------------
-    # The first code is read with EN low, the second with EN high. The pin
-    # driver swings TM_SDO to VDD.
+    # The first code is read with EN low, the second with EN high.
 
-    set rail [lrepeat [llength $time] $vdd]
-    foreach read [regulation::codes $time $tm_sdo $clk $tm_shift $rail $vdd \
+    foreach read [regulation::codes $time $tm_sdo $clk $tm_shift $vdd \
             [dict get $windows enables] [dict get $windows crossings] $period] {
         lassign $read code error
         figure code $code %d
@@ -103,11 +84,7 @@ if {[catch {
 # Device stress
 # ----------------------------------------------------------------------------
 
-if {[catch {
-    exec [info nameofexecutable] [file join $here stress_post.tcl] >@ stdout 2>@ stderr
-}]} {
-    fail "device stress failed"
-}
+device_stress
 
 # ----------------------------------------------------------------------------
 # CPU time of the simulation

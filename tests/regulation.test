@@ -334,10 +334,9 @@ test pair-4 {a missing read fails} -body {
 test codes-1 {the readout of 150 against 148 cycles is 2 cycles late} -body {
     set wave [measure::read_table [file join $cases readout.txt] {clock shift sdo}]
     set time [dict get $wave time]
-    set rail [lrepeat [llength $time] 1.8]
     set period [regulation::clock_period $time [dict get $wave clock] 1.8]
     set reads [regulation::codes $time [dict get $wave sdo] [dict get $wave clock] \
-        [dict get $wave shift] $rail 1.8 {5e-9} [list [expr {5e-9 + 148 * 20e-9}]] $period]
+        [dict get $wave shift] 1.8 {5e-9} [list [expr {5e-9 + 148 * 20e-9}]] $period]
     list [llength $reads] [lindex $reads 0 0] [near [lindex $reads 0 1] 2.0 1e-9] \
          [near $period 20e-9 1e-15]
 } -result {1 150 1 1}
