@@ -20,7 +20,7 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from the CI run of commit b5cfc10 (2026-12-25, `.ci/run` on a clean clone with HOME unset, 32.4 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN with every row met in the CI run of commit 487f22f still met except well_forward, which now covers every junction, the planted divider fault caught, a mismatch-sample output mean of 4.210 to 4.276 V over the ten samples of the band bench, and a comparator offset sigma of 2.63 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure, all on the pending list. A second CI run, of commit 209ec14, in which the post scripts share one frame, ended the same way in 27.9 minutes with one other simulation beside it for 20 of them. Its table differs only in the clkgen_stress bench at ss_cold (plate skew 0.388 ns, 1.8 V stress 1.909 V). The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench.
+The figures below come from the CI run of commit b5cfc10 (2026-12-25, `.ci/run` on a clean clone with HOME unset, 32.4 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN with every row met in the CI run of commit 487f22f still met except well_forward, which now covers every junction, the planted divider fault caught, a mismatch-sample output mean of 4.210 to 4.276 V over the ten samples of the band bench, and a comparator offset sigma of 2.63 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure, all on the pending list. A second CI run, of commit 209ec14, in which the post scripts share one frame, ended the same way in 27.9 minutes with one other simulation beside it for 17 of them. Its table differs only in the clkgen_stress bench at ss_cold (plate skew 0.388 ns, 1.8 V stress 1.909 V). The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
