@@ -12,6 +12,7 @@ REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_sh
                      'v(tm_sdo)' 'v(xdut.v1)' 'v(load_on)' 'v(xdut.vddl)' \
                      'i(vload)'
 BAND_VECTORS       = 'v(vout)' 'v(xdut.hold)' 'v(en)' 'v(load_on)' 'v(done)'
+REENABLE_VECTORS   = 'v(vout)' 'v(xdut.hold)' 'v(en)' 'v(xdut.tap)' 'v(vref)' 'v(xdut.v1)'
 
 .PHONY: all schematics netlist rtl synth stress test sim signoff crossings clean
 
@@ -38,6 +39,7 @@ synth:
 stress: netlist
 	$(TCLSH) scripts/save_nodes.tcl regulation $(REGULATION_VECTORS)
 	$(TCLSH) scripts/save_nodes.tcl band $(BAND_VECTORS)
+	$(TCLSH) scripts/save_nodes.tcl reenable $(REENABLE_VECTORS)
 
 # The tests read only their own cases, so they need no build
 test:

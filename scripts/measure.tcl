@@ -284,6 +284,74 @@ proc measure::average {time values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# Largest mean over any window of the given width inside [from, to], as
+# {mean start}. The trapezoid integral is built once, and each window start
+# is a time point of the waveform or the last possible start.
+proc measure::max_window_mean {time values width from to} {
+    if {$width <= 0} {
+        error "measure: window width $width is not positive"
+    }
+    if {$from < [lindex $time 0] || $to > [lindex $time end]} {
+        error "measure: span $from to $to exceeds the waveform"
+    }
+    if {$to - $from < $width} {
+        error "measure: span $from to $to is shorter than the window $width"
+    }
+
+    # Running integral at every time point
+    set area [list 0.0]
+    set total 0.0
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        set total [expr {$total + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend area $total
+        set t0 $t1
+        set v0 $v1
+    }
+
+    set last [expr {$to - $width}]
+    set starts [list $from]
+    foreach t $time {
+        if {$t > $from && $t < $last} { lappend starts $t }
+    }
+    lappend starts $last
+
+    set best -inf
+    set best_at $from
+    set index 0
+    set upper 0
+    foreach start $starts {
+        set stop [expr {$start + $width}]
+        set mean [expr {([integral_at $time $values $area $stop upper] \
+            - [integral_at $time $values $area $start index]) / $width}]
+        if {$mean > $best} {
+            set best $mean
+            set best_at $start
+        }
+    }
+    return [list $best $best_at]
+}
+
+# Integral from the first time point to at, from the running integral.
+# The index variable named by hint is the search start and is moved on,
+# so rising times cost one pass in all.
+proc measure::integral_at {time values area at hint} {
+    upvar $hint index
+    set count [llength $time]
+    while {$index < $count - 2 && [lindex $time [expr {$index + 1}]] < $at} {
+        incr index
+    }
+    set t0 [lindex $time $index]
+    set t1 [lindex $time [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    set span [expr {min(max($at - $t0, 0.0), $t1 - $t0)}]
+    set va $v0
+    set vb [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * $span / ($t1 - $t0) : $v0}]
+    return [expr {[lindex $area $index] + 0.5 * ($va + $vb) * $span}]
+}
+
 proc measure::peak_to_peak {time values from to} {
     set low inf
     set high -inf

@@ -210,6 +210,45 @@ proc regulation::band_windows {time vout hold en load_on vdd sequence} {
         step $step_at {*}$loads
 }
 
+# Enables of the re-enable bench after the first, each with its off time,
+# the output at the enable, its band entry and the end of its window at
+# the next disable or the end of the run. An output already in the band
+# at the enable enters it there. Every enable but the first must follow a
+# disable, and its window must run at least span past the band entry.
+# Returns a list of dicts with off, at, level, entry and end.
+proc regulation::reenables {time vout en vdd span} {
+    variable band_low
+    set half [expr {0.5 * $vdd}]
+    set rises [measure::crossings $time $en $half rise]
+    set falls [measure::crossings $time $en $half fall]
+    if {[llength $rises] < 2} {
+        error "regulation: expected an enable after a disable, found [llength $rises] enables"
+    }
+    if {[llength $falls] != [llength $rises] - 1} {
+        error "regulation: [llength $rises] enables and [llength $falls] disables, expected one disable fewer"
+    }
+
+    set result {}
+    set ends [concat [lrange $falls 1 end] [list [lindex $time end]]]
+    foreach fall $falls rise [lrange $rises 1 end] end $ends {
+        if {!($fall < $rise && $rise < $end)} {
+            error "regulation: the enable at $rise does not follow the disable at $fall"
+        }
+        set level [measure::value_at $time $vout $rise]
+        if {$level >= $band_low} {
+            set entry $rise
+        } else {
+            set entry [measure::first_crossing $time $vout $band_low rise $rise $end]
+        }
+        if {$end - $entry < $span} {
+            error "regulation: the enable at $rise holds [format %.3g [expr {($end - $entry) * 1e6}]] us after its band entry, less than [format %.3g [expr {$span * 1e6}]] us"
+        }
+        lappend result [dict create off [expr {$rise - $fall}] at $rise \
+            level $level entry $entry end $end]
+    }
+    return $result
+}
+
 # Output mean and ripple over each load window, as {name value format}
 # triples in the order printed: each figure under its own name and under
 # the name shared by both loads.

@@ -136,6 +136,50 @@ test average-1 {a window past the waveform fails} -body {
 } -returnCodes error -match glob -result {*exceeds the waveform*}
 
 # ----------------------------------------------------------------------------
+# Largest windowed mean
+# ----------------------------------------------------------------------------
+# A 1 V pulse on a 0 V floor: 100 ns wide from 1 us, then 300 ns wide
+# from 2 us, with 1 ns edges.
+
+proc pulses {} {
+    set time {0 1e-6 1.001e-6 1.1e-6 1.101e-6 2e-6 2.001e-6 2.3e-6 2.301e-6 4e-6}
+    set v    {0 0    1        1      0        0    1        1      0        0}
+    list $time $v
+}
+
+test window-1 {a 300 ns pulse fills a 200 ns window, a 100 ns one half of it} -body {
+    lassign [pulses] time v
+    lassign [measure::max_window_mean $time $v 200e-9 0 4e-6] wide
+    lassign [measure::max_window_mean $time $v 200e-9 0 1.9e-6] narrow
+    list [near $wide 1.0 1e-9] [near $narrow 0.5 1e-6]
+} -result {1 1}
+
+test window-2 {the window start is that of the largest mean, and the span bounds it} -body {
+    # From 2.2 us on only the last 100 ns of the wide pulse remain
+    lassign [pulses] time v
+    lassign [measure::max_window_mean $time $v 200e-9 2.2e-6 4e-6] mean at
+    list [near $mean [expr {0.1005 / 0.2}] 1e-6] [near $at 2.2e-6 1e-12]
+} -result {1 1}
+
+test window-3 {a falling level gives the mean of the first window, in either direction of slope} -body {
+    set time {0 1e-6}
+    lassign [measure::max_window_mean $time {4.4 4.2} 200e-9 0 1e-6] falling at_falling
+    lassign [measure::max_window_mean $time {4.2 4.4} 200e-9 0 1e-6] rising at_rising
+    list [near $falling 4.38 1e-9] [near $at_falling 0 1e-15] \
+         [near $rising 4.38 1e-9] [near $at_rising 0.8e-6 1e-15]
+} -result {1 1 1 1}
+
+test window-4 {a span shorter than the window fails} -body {
+    lassign [pulses] time v
+    measure::max_window_mean $time $v 200e-9 1e-6 1.1e-6
+} -returnCodes error -match glob -result {*shorter than the window*}
+
+test window-5 {a span past the waveform fails} -body {
+    lassign [pulses] time v
+    measure::max_window_mean $time $v 200e-9 0 5e-6
+} -returnCodes error -match glob -result {*exceeds the waveform*}
+
+# ----------------------------------------------------------------------------
 # Tester code
 # ----------------------------------------------------------------------------
 

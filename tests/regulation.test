@@ -297,6 +297,58 @@ test band-5 {the regulation bench's two enables fail} -body {
     regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}
 } -returnCodes error -match glob -result {*expected one enable, found 2*}
 
+# ----------------------------------------------------------------------------
+# Re-enable bench windows
+# ----------------------------------------------------------------------------
+# EN rises at 0.5 us, falls at 2.5 us and returns 20 ns later, falls at
+# 7.12 us and returns 50 ns later, and the run ends at 11.8 us. VOUT falls
+# out of the band in the first gap (3.6 V at the enable) and recovers by
+# 2.7 us, but stays in it through the second (4.1 V at the enable). A
+# recovery level below the band keeps VOUT out of it until 7.12 us.
+
+proc reenable_case {{recovery 4.2}} {
+    set en {0 0  0.5e-6 0  0.5001e-6 1.8  2.5e-6 1.8  2.5001e-6 0
+            2.52e-6 0  2.5201e-6 1.8  7.12e-6 1.8  7.1201e-6 0
+            7.17e-6 0  7.1701e-6 1.8  11.8e-6 1.8}
+    set vout [list 0 0  0.5e-6 0  1.5e-6 4.3  2.5e-6 4.3  2.52e-6 3.6 \
+        2.7e-6 $recovery  7.12e-6 $recovery  7.17e-6 4.1  7.3e-6 4.2  11.8e-6 4.2]
+    pwl_set $en $vout
+}
+
+test reenable-1 {off times, levels, entries and ends of both enables after the first} -body {
+    lassign [reenable_case] time en vout
+    set result {}
+    foreach enable [regulation::reenables $time $vout $en 1.8 3e-6] {
+        lappend result [near [dict get $enable off] [expr {[dict get $enable at] \
+            - ([dict get $enable at] < 5e-6 ? 2.50005e-6 : 7.12005e-6)}] 1e-15]
+        foreach key {off level entry end} {
+            lappend result [format %.4g [dict get $enable $key]]
+        }
+    }
+    set result
+} -result {1 2e-08 3.6 2.637e-06 7.12e-06 1 5e-08 4.1 7.17e-06 1.18e-05}
+
+test reenable-2 {the first entry lies where VOUT crosses 3.99 V on its way back} -body {
+    lassign [reenable_case] time en vout
+    set entry [dict get [lindex [regulation::reenables $time $vout $en 1.8 3e-6] 0] entry]
+    near $entry [expr {2.52e-6 + (3.99 - 3.6) / 0.6 * 0.18e-6}] 1e-15
+} -result 1
+
+test reenable-3 {a window shorter than the span after its entry fails} -body {
+    lassign [reenable_case] time en vout
+    regulation::reenables $time $vout $en 1.8 5e-6
+} -returnCodes error -match glob -result {*holds 4.4* us after its band entry, less than 5 us*}
+
+test reenable-4 {an output that never returns to the band fails} -body {
+    lassign [reenable_case 3.9] time en vout
+    regulation::reenables $time $vout $en 1.8 3e-6
+} -returnCodes error -match glob -result {*no rise crossing of 3.99*}
+
+test reenable-5 {one enable and no disable fails} -body {
+    lassign [band_case 5.3e-6] time en vout hold load_on
+    regulation::reenables $time $vout $en 1.8 3e-6
+} -returnCodes error -match glob -result {*found 1 enables*}
+
 test figures-1 {mean and ripple of each window under both names, 50 uA first} -body {
     lassign [band_case 5.3e-6] time en vout hold load_on
     set windows [regulation::band_windows $time $vout $hold $en $load_on 1.8 {t_arm 2.9e-6}]
@@ -398,6 +450,24 @@ test post-2 {a run folder without the waveforms fails} -body {
 test post-3 {a band run folder without the waveforms fails} -body {
     lassign [run_post {regulation_run.sp} band_post.tcl] code output
     list $code [string match "*band.txt is missing*" $output]
+} -result {1 1}
+
+test post-4 {a re-enable run folder without the waveforms fails} -body {
+    lassign [run_post {regulation_run.sp} reenable_post.tcl] code output
+    list $code [string match "*reenable.txt is missing*" $output]
+} -result {1 1}
+
+test post-5 {a re-enable run folder with a waveform file of other columns fails} -setup {
+    set dir [makeDirectory regulation_run]
+    file copy -force [file join $cases garbled.txt] [file join $dir reenable.txt]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_VDD) 1.8
+} -body {
+    set code [catch {exec [info nameofexecutable] \
+        [file join $root scripts reenable_post.tcl] 2>@1} output]
+    list $code [string match "*reenable.txt line 2 has 3 fields, expected 7*" $output]
+} -cleanup {
+    removeDirectory regulation_run
 } -result {1 1}
 
 cleanupTests
