@@ -19,7 +19,6 @@ T {Compensation below the tap} 980 -120 0 0 0.3 0.3 {}
 T {Wire load} 2180 -300 0 0 0.3 0.3 {}
 T {Enable on VDD} 160 -380 0 0 0.3 0.3 {}
 T {Low-voltage switch} 400 -380 0 0 0.3 0.3 {}
-T {Tap clamp} 720 -380 0 0 0.3 0.3 {}
 T {Top clamp} 720 80 0 0 0.3 0.3 {}
 T {M12 pulls TOP to VSS while EN is low.
 The discharge switch empties VOUT faster
@@ -35,12 +34,25 @@ It sits in its own p-well, tied to TOP to
 avoid body effect, in a deep n-well at
 VOUT. cj_pw is that p-well junction
 (about 64 um2), linear until layout.} 380 -100 0 0 0.2 0.2 {}
-T {M11 holds the tap at VSS while EN is
-low, so a re-enable starts from rest.
-Without it the string's stored charge
-left the tap tens of mV off 1 us after
-a disable. L = 2 keeps its leakage at
-ff_hot off the tap.} 700 -100 0 0 0.2 0.2 {}
+T {Tap clamp} 720 -380 0 0 0.3 0.3 {}
+T {M11 holds the tap at VSS only once
+M13 sees VOUT discharged. Clamped at
+the EN edge, it drained the tap in a
+race with M12 while TOP was still
+high, and an enable 20 ns later found
+the tap 40 mV low. Until VOUT is low
+the tap discharges with the string and
+both capacitor banks, driven from TOP
+alone. L = 2 keeps M11's leakage at
+ff_hot off the tap. M16 holds CLR at
+VSS while EN is high, where VLOW's
+fall had coupled it 0.22 V below VSS.} 700 -110 0 0 0.2 0.2 {}
+T {Rail-low detect} 160 80 0 0 0.3 0.3 {}
+T {VLOW rises as VOUT falls through
+about 1 V. Minimum width and L = 1
+keep the leakage at ff_hot small, and
+with VOUT high the PMOS is off at any
+VDD.} 300 130 0 0 0.2 0.2 {}
 T {Pull-downs of 2/0.5 overpower the
 0.42/2 pull-ups with 1.62 V of gate
 drive against 4.4 V on the PMOS.} 380 -500 0 0 0.2 0.2 {}
@@ -52,17 +64,26 @@ Every unit is its own instance so
 that each one mismatches alone.} 980 -480 0 0 0.2 0.2 {}
 T {6.6 um square unit capacitors set
 C_top : C_bottom = 3 : 11 (0.27 pF
-and 1.0 pF). C_top sits on VOUT so the
-tap follows the ripple before the
-switch conducts. Bottom plates face
-VOUT and VSS.} 2180 -120 0 0 0.2 0.2 {}
+and 1.0 pF). C_top sits on TOP, not
+VOUT, so that M12 clears both dividers
+together while EN is low and an enable
+from a charged rail starts them from
+the same state. On VOUT it kept the
+rail's charge, and the tap came up
+0.66 V low, recovering in about 1 us.
+Bottom plates face TOP and VSS.} 2180 -120 0 0 0.2 0.2 {}
 T {C15 adds about 62 fF to C_top. It
 supplies the charge that the string's
 substrate capacitance (about 15 fF a
-unit) takes from the tap while VOUT
+unit) takes from the tap while TOP
 ramps. Its size is set on the rail's own
 start-up ramps, where one fF moves the
-tap by about 1 mV at the crossing.} 1380 -260 0 0 0.2 0.2 {}
+tap by about 1 mV at the crossing.
+When TOP steps at an enable from a
+charged rail, C15 gives its charge at
+once and the string takes it over some
+100 ns, so the tap reads up to 10% high
+(towards hold) for that time.} 1380 -260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -1000 0 0 {name=p1 lab=VOUT}
 C {devices/opin.sym} 60 -960 0 0 {name=p2 lab=TAP}
 C {devices/ipin.sym} 60 -920 0 0 {name=p3 lab=EN}
@@ -308,16 +329,16 @@ C {devices/lab_pin.sym} 1220 -410 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -440 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -200 0 0 {name=C1 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l71 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l72 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1020 -170 0 1 {name=l72 sig_type=std_logic lab=TOP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -200 0 0 {name=C2 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l73 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 1120 -170 0 1 {name=l74 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l74 sig_type=std_logic lab=TOP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -200 0 0 {name=C3 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l75 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l76 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l76 sig_type=std_logic lab=TOP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -200 0 0 {name=C15 model=cap_mim_m3_1 W=5.43 L=5.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 1 {name=l101 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 1320 -170 0 1 {name=l102 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l102 sig_type=std_logic lab=TOP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -20 0 0 {name=C4 model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=l77 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 1020 10 0 1 {name=l78 sig_type=std_logic lab=VSS}
@@ -424,10 +445,82 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -330 0 1 {name=l122 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 780 -300 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 -300 0 0 {name=l124 sig_type=std_logic lab=EN_N}
-C {devices/lab_pin.sym} 780 -270 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 -330 0 1 {name=l144 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 780 -300 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 -300 0 0 {name=l146 sig_type=std_logic lab=EN_N}
+C {devices/lab_pin.sym} 780 -270 0 1 {name=l147 sig_type=std_logic lab=CLR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 -180 0 0 {name=M13
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -210 0 1 {name=l148 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 780 -180 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 -180 0 0 {name=l150 sig_type=std_logic lab=VLOW}
+C {devices/lab_pin.sym} 780 -150 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 160 0 0 {name=M14
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 160 0 1 {name=l153 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 160 0 0 {name=l154 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 220 190 0 1 {name=l155 sig_type=std_logic lab=VLOW}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 280 0 0 {name=M15
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 250 0 1 {name=l156 sig_type=std_logic lab=VLOW}
+C {devices/lab_pin.sym} 220 280 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 280 0 0 {name=l158 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 220 310 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -180 0 0 {name=M16
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -210 0 1 {name=l160 sig_type=std_logic lab=CLR}
+C {devices/lab_pin.sym} 900 -180 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 -180 0 0 {name=l162 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 900 -150 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 160 0 0 {name=M12
 L=0.5
 W=1
