@@ -473,3 +473,10 @@ the same day on the first cut.
        outside CI): 114.9 uA at 4.2 V against 120.5 uA with VDD-level
        phases and the 80 uA row (runs of 2026-12-25, design of commit
        f4390df); 97.6 uA with the pump of commit 9403063.
+   * - 33
+     - An enable 20 to 100 ns after a disable reached 5.25 V at ff_hot,
+       because C_top on VOUT kept the rail's charge.
+     - high
+     - C_top on TOP; tap clamped once VOUT is low.
+     - reenable bench: 4.339 V at most against 4.41 V (CI run of commit
+       af3da2d).

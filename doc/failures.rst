@@ -838,3 +838,48 @@ read against 288 to 414 mV before, and the peak pin current is 2.3 to
 5.8 mA (runs of 2026-12-25). At ss_cold the first bit still reaches only
 84% of VDD at the tester's sample on the CLK falling edge, 10 ns after the
 shifting edge, because the thick-oxide taper adds about 3.5 ns at 1.62 V.
+
+67. Enable from a charged rail overshoots to 5.25 V
+---------------------------------------------------
+
+An enable 20 to 100 ns after a disable, while the discharge switch was
+still emptying the rail, took the 200 ns mean of VOUT to 4.67 to 4.84 V at
+tt and 4.77 to 5.25 V at ff_hot at 0 uA, where it stayed for the whole
+window, and stress_hv reached 5.434 V at ff_hot (reenable bench, schematic,
+runs of 2026-12-26). C_top and C15 sat between the tap and VOUT, so while
+the tap was clamped to VSS they kept the rail's charge. At the enable the
+tap started from VSS whatever VOUT held and recovered only through the
+string, in about 1 us, while the comparator saw the rail far below 4.2 V
+and the pump ran on. The first hold came with the tap still 94 to 223 mV
+below 3/14 of VOUT. The regulation bench could not show it, because it
+enables again 1 us after a disable, when VOUT and the tap are both at
+0 V. C_top and C15 now sit between the tap and TOP, behind the high-side
+switch, so that the top clamp clears both dividers together. C15 then
+gives its charge at once while the string takes it over about 100 ns, so
+just after an enable from a charged rail the tap reads up to 10% high,
+towards hold.
+
+68. Tap clamp drains the tap before the top falls
+-------------------------------------------------
+
+With C_top on TOP, an enable 20 ns after a disable still found the tap 35
+to 40 mV low at the first hold, and the 200 ns mean of VOUT reached
+4.438 V at ff_hot and 0 uA (reenable bench, runs of 2026-12-26). The tap
+clamp and the top clamp turned on at the same EN edge, and for the few ns
+before M12 had pulled TOP down, M11 drained the tap from 0.9 V. The
+capacitive divider then took the tap to about -0.1 V, and 20 ns was too
+short for the string to return the lost charge. Without the tap clamp the
+divider is one network driven from TOP alone, and in a scratch deck of the
+divider every enable after 20 to 300 ns off read high, towards hold. The
+slow tail of the disable then left the tap 1.30 mV high at the first
+crossing of an enable 1 us after a disable at ff_hot, against 1 mV
+(divider bench, run of the same day), and without M11 the tap also lost
+the kick of its gate, to which C15 had been set. M11 now reaches VSS
+through M13, which an inverter on VOUT turns on once the rail is below
+about 1 V, so the clamp cannot race M12 and still clears the slow tail
+before a later enable. M16 holds the node between M11 and M13 at VSS
+while EN is high, because the fall of M13's gate had coupled it 0.22 V
+below VSS. The largest 200 ns mean after the enables 20 to 300 ns after a
+disable is 4.203 to 4.339 V over every corner and both loads, and the tap
+error at the first crossing -0.73, +0.47 and -0.32 mV at tt, ss_cold and
+ff_hot (CI run of commit af3da2d).

@@ -1,6 +1,6 @@
 # truboost
 
-truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled, and an 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled about 0.44 V below VSS. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L. The tester pin TM_SDO is driven from VDD by a taper of g5v0d10v5 inverters (`sdodrv`), because the tester's 5 pF drew about 7 pC from VDDL at each rising edge and slowed the shift past the tester's sample at ss_cold, so TM_SDO swings to VDD.
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled. The divider's compensation capacitors sit behind its high-side switch with the string, and its tap is clamped to VSS only once the discharge has emptied the rail, so an enable soon after a disable, with the rail still partly charged, finds the tap at 3/14 of the output or, for about 100 ns, up to 10% above it. An 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled about 0.44 V below VSS. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L. The tester pin TM_SDO is driven from VDD by a taper of g5v0d10v5 inverters (`sdodrv`), because the tester's 5 pF drew about 7 pC from VDDL at each rising edge and slowed the shift past the tester's sample at ss_cold, so TM_SDO swings to VDD.
 
 ## 1. Block diagram
 
@@ -20,36 +20,40 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from the CI run of commit b5cfc10 (2026-12-25, `.ci/run` on a clean clone with HOME unset, 32.4 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN with every row met in the CI run of commit 487f22f still met except well_forward, which now covers every junction, the planted divider fault caught, a mismatch-sample output mean of 4.210 to 4.276 V over the ten samples of the band bench, and a comparator offset sigma of 2.63 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure, all on the pending list. A second CI run, of commit 209ec14, in which the post scripts share one frame, ended the same way in 27.9 minutes with one other simulation beside it for 17 of them. Its table differs only in the clkgen_stress bench at ss_cold (plate skew 0.388 ns, 1.8 V stress 1.909 V). The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench.
+The figures below come from the CI run of commit af3da2d (2026-12-26, `.ci/run` on a clean clone with HOME unset, 72.4 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN with every row met in the CI run of commit b5cfc10 still met and the new reenable_band row met, the planted divider fault caught, a mismatch-sample output mean of 4.209 to 4.270 V over the ten samples of the band bench, and a comparator offset sigma of 2.58 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure, all on the pending list. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench, and the reenable row gives the worse of its two loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, vout_band | 3.99 to 4.41 V | 4.223, 4.218 V | 4.197, 4.213 V | 4.245, 4.244 V | regulation |
-| ripple | at most 200 mV | 122, 53 mV | 49, 28 mV | 130, 99 mV | regulation |
+| function_tt, vout_band | 3.99 to 4.41 V | 4.222, 4.226 V | 4.198, 4.215 V | 4.247, 4.246 V | regulation |
+| ripple | at most 200 mV | 69, 57 mV | 44, 28 mV | 114, 95 mV | regulation |
 | startup | at most 3 us | 0.774, 0.751 us | 1.369, 1.296 us | 0.534, 0.523 us | regulation |
-| supply_current | at most 400 uA at tt | 283.9 uA | | | regulation |
-| tester_code | -2 to 2 cycles | -0.29, -0.17 | +0.56, +0.03 | +0.19, -0.28 | regulation |
-| efficiency (stretch) | at least 50% at tt | 41.3% (missed) | | | regulation |
-| stress_lv | at most 1.98 V | 1.662 V | 1.808 V | 1.697 V | regulation |
-| stress_hv | at most 5.5 V | 4.454 V | 4.406 V | 4.502 V | regulation |
-| well_forward (project) | at most 0.3 V | 1.096 V (pending) | 1.151 V (pending) | 0.944 V (pending) | regulation |
-| tap_error (project) | within 1 mV | -0.62, -0.62 mV | +0.21, +0.21 mV | +0.07, +0.07 mV | divider |
+| supply_current | at most 400 uA at tt | 285.6 uA | | | regulation |
+| tester_code | -2 to 2 cycles | -0.30, -0.17 | -0.44, -0.09 | +0.19, -0.28 | regulation |
+| efficiency (stretch) | at least 50% at tt | 41.1% (missed) | | | regulation |
+| stress_lv | at most 1.98 V | 1.652 V | 1.811 V | 1.673 V | regulation |
+| stress_hv | at most 5.5 V | 4.433 V | 4.402 V | 4.490 V | regulation |
+| reenable_band (project) | at most 4.41 V | 4.257 V | 4.229 V | 4.339 V | reenable |
+| stress_lv_reenable, stress_hv_reenable (project) | 1.98 V, 5.5 V | 1.657, 4.490 V | 1.813, 4.429 V | 1.668, 4.531 V | reenable |
+| well_forward (project) | at most 0.3 V | 1.095 V (pending) | 1.152 V (pending) | 0.946 V (pending) | regulation |
+| tap_error (project) | within 1 mV | -0.73, -0.73 mV | +0.47, +0.47 mV | -0.32, -0.32 mV | divider |
 | ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 54.9 degrees (1.98 V) | 51.3 degrees (1.98 V) | 46.5 degrees (1.8 V) | ldo |
 | disabled_current | at most 5 uA at ff_hot | | | 2.03 uA | disabled |
 | disabled_clock_delta (project) | within 0.1 uA | 0.001 uA | 0.001 uA | 0.000 uA | disabled |
 | pump_current (project) | at least 80 uA at 4.2 V | 335.3 uA | 120.5 uA | 555.1 uA | doubler_current |
 | pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
 | phase_nonoverlap (project) | at least 0 ns | 1.073 ns | 1.400 ns | 0.799 ns | clkgen_stress |
-| plate_skew (project) | at most 0.5 ns | 0.220 ns | 0.387 ns | 0.141 ns | clkgen_stress |
-| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.868 V | 1.911 V | 1.765 V | clkgen_stress |
+| plate_skew (project) | at most 0.5 ns | 0.220 ns | 0.388 ns | 0.141 ns | clkgen_stress |
+| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.868 V | 1.902 V | 1.765 V | clkgen_stress |
 | tester_pin_bits (project) | 0 bits | 0 | 0 | 0 | tester_pin |
 | model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
-The junction figure well_forward is the largest forward bias over time of every MOS source and drain junction to its bulk and of every kit diode in the netlist, printed with the worst device, its terminals and the time. It reads about 1 V at every corner, at the stage-2 gate-inverter PMOS drain above its serial PMOS well during start-up, while V1 is still below VDD. The serial PMOS wells themselves now lag their flying nodes by at most 0.70 V at tt, against 1.02 V before their switches were widened to 24/0.5, and the cross-coupled NMOS drains, the resting stage-1 flying nodes and stage 2's resting gate nodes are also over the limit. Three recorded attempts showed that sizing cannot bring these within 0.3 V, and the fix needs a change of the pump's rest state and well arrangement, so the row stays on the pending list with the attempts. The other benches that print the figure read 0.29 to 0.34 V (divider), 0.42 to 0.46 V (tester_pin, inside the kit's flip-flops just after EN falls), 0.66 to 0.86 V (disabled), 0.66 to 1.07 V (clkgen_stress), 0.96 to 1.17 V (doubler_current) and 1.10 V (band), same CI run. The divider's p-well junction is still a linear capacitor, because the kit's pw2dn diode with its anode off ground stops ngspice.
+The junction figure well_forward is the largest forward bias over time of every MOS source and drain junction to its bulk and of every kit diode in the netlist, printed with the worst device, its terminals and the time. It reads about 1 V at every corner, at the stage-2 gate-inverter PMOS drain above its serial PMOS well during start-up, while V1 is still below VDD. The serial PMOS wells themselves now lag their flying nodes by at most 0.70 V at tt, against 1.02 V before their switches were widened to 24/0.5, and the cross-coupled NMOS drains, the resting stage-1 flying nodes and stage 2's resting gate nodes are also over the limit. Three recorded attempts showed that sizing cannot bring these within 0.3 V, and the fix needs a change of the pump's rest state and well arrangement, so the row stays on the pending list with the attempts. The other benches that print the figure read 0.27 to 0.34 V (divider), 0.42 to 0.46 V (tester_pin, inside the kit's flip-flops just after EN falls), 0.66 to 0.86 V (disabled), 0.66 to 1.07 V (clkgen_stress), 0.96 to 1.17 V (doubler_current), 0.95 to 1.15 V (reenable) and 1.09 to 1.10 V (band), same CI run. The divider's p-well junction is still a linear capacitor, because the kit's pw2dn diode with its anode off ground stops ngspice.
 
-The wider well switches and the stage-2 gate inverters of 8/0.5 and 4/0.5 raise the pump current at 4.2 V at ss_cold from 103.6 to 120.5 uA, and with the 1.40 V phases that clkgen gives from VDDL it is 114.9 uA (doubler_current at ss_cold with its phases set to 1.40 V in a scratch copy, run of 2026-12-25). The disabled current at ff_hot rose from 1.12 to 2.03 uA with the change of the wells. The 50 uA ripple at tt and ff_hot (122 and 130 mV) is set by the overshoot to about 4.33 V after the first hold, whose cause is not yet traced. Once it has decayed, the ripple at tt is about 55 mV.
+The wider well switches and the stage-2 gate inverters of 8/0.5 and 4/0.5 raise the pump current at 4.2 V at ss_cold from 103.6 to 120.5 uA, and with the 1.40 V phases that clkgen gives from VDDL it is 114.9 uA (doubler_current at ss_cold with its phases set to 1.40 V in a scratch copy, run of 2026-12-25). The disabled current at ff_hot rose from 1.12 to 2.03 uA with the change of the wells. VOUT still rises to about 4.32 V after the first hold at tt and ff_hot, whose cause is not yet traced. The 50 uA ripple at tt and ff_hot reads 69 and 114 mV. It read 122 and 130 mV in the CI run of commit b5cfc10, before the divider's compensation moved behind its switch, and which part of that change lowered it was not traced.
 
 The tester pin TM_SDO swings to VDD through `sdodrv`. The tester_pin bench holds the code 01010101 in the transistor counter and reads it through 5 pF with EN high and with EN low, sampling on the CLK falling edge 10 ns after each shifting edge. Every bit is read correctly at every corner, VDDL droops by 40 to 77 mV over a read, and the peak pin current is 2.3 to 5.8 mA. At ss_cold the first bit reaches 84% of VDD at the sample, against the 80% the bench counts as a one.
+
+The reenable bench enables the whole rail from rest, disables it about 0.6 us after the band entry at ss_cold, and enables it again after each of four disables, 20, 50, 100 and 300 ns later, while the discharge switch is still emptying the rail, at 0 and at 50 uA. Each later enable stays on for 4.6 us, and the post script fails unless at least 3 us follow its band entry. reenable_band is the largest 200 ns mean of VOUT from each band entry to the next disable. The rail held 1.7 to 3.9 V at the enables 20 to 100 ns after a disable. The largest mean at each corner came at 0 uA after the 300 ns gap, which is a start-up from rest and carries the overshoot after the first hold that every start-up shows. The bench also prints VOUT at each enable, the tap less 3/14 of VOUT at the first hold after it, and the peak of VOUT.
 
 The logic rail's regulator holds VDDL with 12 to 14 mV of ripple at 60 uA, 1.41 to 1.45 V on average, and draws 12.3 to 14.8 uA with EN high and 0.48 to 0.98 uA with EN low (ldo bench, runs of 2026-12-24 and 2026-12-25). From rest VDDL is 1.46 to 1.50 V 0.4 us after a 100 ns supply ramp and 1.42 to 1.48 V 0.4 us after an 8 us ramp. It does not yet meet all of its own design targets, which the pending list gives.
 
@@ -57,7 +61,7 @@ The project rows hold the pump's headroom and timing, the divider's tracking, th
 
 Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst, and the junction figure `well_forward_v`. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation and band save only the MOS and diode terminals, from the list that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
-The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 5.3 to 9.6 CPU minutes in the CI run, against 17.6, 15.3 and 18.4 minutes for the regulation bench at tt, ss_cold and ff_hot (107,070 time points at tt), which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). In the CI run the regulation and band runs started first and filled the cores for 18 minutes, the clkgen_stress and tester_pin runs followed, and the whole of CI took 32.4 minutes of wall time on the eight cores, against 51.2 minutes in the CI run of commit 487f22f.
+The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 5.8 to 14.1 CPU minutes in the CI run, against 24.0, 21.6 and 21.7 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 24.7 to 33.4 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed about 23 minutes in and filled six cores for 25 to 34 minutes, the tester_pin runs ended last, and the whole of CI took 72.4 minutes of wall time on the eight cores, against 32.4 minutes in the CI run of commit b5cfc10 and the 40 minutes of the budget, so `ci_time` is on the pending list.
 
 The block testbenches were also run at the crossings of the specification's ranges (slow and hot or fast and cold at 1.62 V, and the passives against the transistors). The slow, cold crossing with resistors and capacitors high stops two testbenches and misses the regulator's phase margin and the divider's tracking, and the fast, hot crossing with them low misses the divider's tracking. The document Corner crossings gives the run and its table, and the misses are on the pending list. The crossings were run on the design of commit 487f22f and have not been run again since.
 
@@ -68,7 +72,7 @@ Two commands do all the set-up on a machine that has the tools below, and build 
     make sim      # the regulation testbench at the typical corner
     make test     # the measurement scripts' own tests
 
-`make sim` runs the regulation testbench once, without mismatch samples, in about 15 to 18 minutes on one core (17.6 CPU minutes of analysis at tt in the CI run of commit b5cfc10, with eight simulations at once). `make test` needs no build and no PDK. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `CORNER=ss_cold make sim` runs another corner. `make crossings` runs the block testbenches at the corner crossings, whose results are recorded in the document Corner crossings, and `make schematics` types out the generated schematics again.
+`make sim` runs the regulation testbench once, without mismatch samples, in about 20 to 25 minutes on one core (24.0 CPU minutes of analysis at tt in the CI run of commit af3da2d, with eight simulations at once). `make test` needs no build and no PDK. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `CORNER=ss_cold make sim` runs another corner. `make crossings` runs the block testbenches at the corner crossings, whose results are recorded in the document Corner crossings, and `make schematics` types out the generated schematics again.
 
 ## 4. Tools
 
