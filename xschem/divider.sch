@@ -36,17 +36,15 @@ VOUT. cj_pw is that p-well junction
 (about 64 um2), linear until layout.} 380 -100 0 0 0.2 0.2 {}
 T {Tap clamp} 720 -380 0 0 0.3 0.3 {}
 T {M11 holds the tap at VSS only once
-M13 sees VOUT discharged. Clamped at
-the EN edge, it drained the tap in a
-race with M12 while TOP was still
-high, and an enable 20 ns later found
-the tap 40 mV low. Until VOUT is low
-the tap discharges with the string and
+M13 sees VOUT discharged. At the EN
+edge it would drain the tap before M12
+has pulled TOP down. Until then the
+tap discharges with the string and
 both capacitor banks, driven from TOP
 alone. L = 2 keeps M11's leakage at
 ff_hot off the tap. M16 holds CLR at
-VSS while EN is high, where VLOW's
-fall had coupled it 0.22 V below VSS.} 700 -110 0 0 0.2 0.2 {}
+VSS while EN is high, against the
+coupling of VLOW's fall.} 700 -110 0 0 0.2 0.2 {}
 T {Rail-low detect} 160 80 0 0 0.3 0.3 {}
 T {VLOW rises as VOUT falls through
 about 1 V. Minimum width and L = 1
@@ -67,11 +65,9 @@ C_top : C_bottom = 3 : 11 (0.27 pF
 and 1.0 pF). C_top sits on TOP, not
 VOUT, so that M12 clears both dividers
 together while EN is low and an enable
-from a charged rail starts them from
-the same state. On VOUT it kept the
-rail's charge, and the tap came up
-0.66 V low, recovering in about 1 us.
-Bottom plates face TOP and VSS.} 2180 -120 0 0 0.2 0.2 {}
+from a partly charged rail starts them
+from the same state. Bottom plates
+face TOP and VSS.} 2180 -120 0 0 0.2 0.2 {}
 T {C15 adds about 62 fF to C_top. It
 supplies the charge that the string's
 substrate capacitance (about 15 fF a
