@@ -13,6 +13,12 @@ REGULATION_VECTORS = 'v(vout)' 'v(xdut.hold)' 'i(vdd)' 'v(en)' 'v(clk)' 'v(tm_sh
                      'i(vload)'
 BAND_VECTORS       = 'v(vout)' 'v(xdut.hold)' 'v(en)' 'v(load_on)' 'v(done)'
 REENABLE_VECTORS   = 'v(vout)' 'v(xdut.hold)' 'v(en)' 'v(xdut.tap)' 'v(vref)' 'v(xdut.v1)'
+CELLS_VECTORS      = 'v(vout)' 'v(xdut.hold)' 'v(en)' 'v(clk)' 'v(tm_shift)' 'v(tm_sdo)' \
+                     'v(xdut.lclk)' 'v(xdut.vddl)'
+HOLD_VECTORS       = 'v(clk)' 'v(en)' 'v(lclk)' 'v(hold)' 'v(vddl)' 'v(sdo_l)' \
+                     'v(xcount.code_6)' 'v(xcount.code_5)' 'v(xcount.code_4)' \
+                     'v(xcount.code_3)' 'v(xcount.code_2)' 'v(xcount.code_1)' \
+                     'v(xcount.code_0)'
 
 .PHONY: all schematics netlist rtl synth stress test sim signoff crossings clean
 
@@ -36,10 +42,12 @@ synth:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/cells.tcl > build/cells.log 2>&1
 	$(TCLSH) scripts/counter_spice.tcl
 
-stress: netlist
+stress: netlist synth
 	$(TCLSH) scripts/save_nodes.tcl regulation $(REGULATION_VECTORS)
 	$(TCLSH) scripts/save_nodes.tcl band $(BAND_VECTORS)
 	$(TCLSH) scripts/save_nodes.tcl reenable $(REENABLE_VECTORS)
+	$(TCLSH) scripts/save_nodes.tcl startup_cells $(CELLS_VECTORS)
+	$(TCLSH) scripts/save_nodes.tcl hold_timing $(HOLD_VECTORS)
 
 # The tests read only their own cases, so they need no build
 test:

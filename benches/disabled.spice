@@ -8,13 +8,10 @@
 
 * Counter as cells
 * d_cosim draws nothing from its rail, so in this bench the counter is its
-* synthesised sky130_fd_sc_hd cells on the real pins and on VDDL, in place
-* of the d_cosim wrapper of the same name, and its leakage is drawn from VDD
+* synthesised sky130_fd_sc_hd cells, and its leakage is drawn from VDD
 * through the logic rail.
 .include $ROOT/build/synth/startup_counter.spice
-.subckt startup_counter_cosim LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDDL VSS
-xcells  LCLK RST_N EN HOLD TM_SHIFT TM_SDO VDDL VSS  startup_counter
-.ends startup_counter_cosim
+.include $ROOT/spice/startup_counter_cells.spice
 
 * ----------------------------------------------------------------------------
 * Supply and inputs

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * truboost.spice  regulated 4.2 V boost rail, top level
 * ----------------------------------------------------------------------------
-* The deck defines the d_cosim model counter_vvp and includes
-* startup_counter_cosim.spice and pump.spice beside this file.
+* The deck includes pump.spice beside this file and one view of the
+* counter: startup_counter_cosim.spice with the d_cosim model counter_vvp,
+* or the synthesised cells through startup_counter_cells.spice.
 
 .subckt truboost VDD VSS CLK VREF EN RST_N TM_SHIFT TM_SDO VOUT
 
