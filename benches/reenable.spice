@@ -86,10 +86,10 @@ cload    vout    0  100p
 * Running counter
 * d_cosim draws nothing from the logic rail, so the counter's running
 * current is drawn here from VDDL as its switched capacitance at 50 MHz
-* while EN is high, 155 fF as in the regulation bench.
+* while EN is high, 168 fF as in the regulation bench.
 * The ramp over the middle 40% of the EN swing keeps the source smooth.
 
-.param c_counter = 155f
+.param c_counter = 168f
 bcounter  xdut.vddl  0  i = {c_counter * 50e6} * v(xdut.vddl)
 +         * min(1, max(0, (v(en) - 0.3 * {vdd}) / (0.4 * {vdd})))
 

@@ -83,13 +83,13 @@ cload    vout    0  100p
 * Running counter
 * d_cosim draws nothing from the logic rail, so the counter's running
 * current is drawn here from VDDL as its switched capacitance at 50 MHz
-* while EN is high. The counter_current bench gave 11.5 uA at tt and 11.4 uA
-* at ss_cold for the stopped counter's extracted cells with LCLK running on
-* 1.5 V, 154 and 152 fF, and 12.3 uA (154 fF) at ff_hot on 1.6 V; 155 fF is
-* taken at every corner.
+* while EN is high. The counter_current bench gave 12.59, 12.46 and
+* 12.73 uA at tt, ss_cold and ff_hot for the stopped counter's extracted
+* cells with LCLK running on 1.5 V, 168, 166 and 170 fF; 168 fF is taken
+* at every corner.
 * The ramp over the middle 40% of the EN swing keeps the source smooth.
 
-.param c_counter = 155f
+.param c_counter = 168f
 bcounter  xdut.vddl  0  i = {c_counter * 50e6} * v(xdut.vddl)
 +         * min(1, max(0, (v(en) - 0.3 * {vdd}) / (0.4 * {vdd})))
 

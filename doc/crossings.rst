@@ -11,8 +11,9 @@ Corner crossings
 The sign-off corners pair slow devices with cold and the low supply, and
 fast devices with hot and the high supply. The specification's ranges also
 allow the crossings below, which `make crossings` runs with each block's
-shortest testbench. Their configuration lies outside `signoff/`, so CI does
-not run it. The table lists the four corners.
+shortest testbench and with the whole rail's startup_cells testbench.
+Their configuration lies outside `signoff/`, so CI does not run it. The
+table lists the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +172,67 @@ The divider's compensation is set at nominal passives, where the string's
 own capacitance against its resistance is balanced by C15, so a skew of the
 resistors and capacitors together moves that balance. None of these was
 mended yet.
+
+5. Whole rail with the counter as cells
+---------------------------------------
+
+The startup_cells testbench runs the whole rail with the counter as its
+synthesised sky130_fd_sc_hd cells in place of the d_cosim model, so that
+the first HOLD meets the counter's own flip-flops. VDD ramps up in 100 ns
+from rest, RST_N rises at 0.2 us and EN at 0.61 us, with 100 pF and 50 uA
+on VOUT. CLK comes through 300 Ohm with 0.2 ns edges and the logic pins
+through 1 kOhm. The code is shifted out with EN high from 3.01 us, with
+TM_SHIFT raised 0.2 ns after a CLK rising edge and TM_SDO read at the CLK
+falling edges. The bench also prints the code kept in the flip-flops just
+before the readout (code_held) and its error against the same crossing.
+The figures below come from signoff sim runs of 2026-12-26 of the counter
+with its HOLD register and its present cell mapping, on schematic
+netlists, one for each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - Limit
+     - ss_hot_lv
+     - ff_cold_lv
+     - ss_cold_rc_high
+     - ff_hot_rc_low
+   * - enable to first 4.2 V crossing, us
+     -
+     - 1.459
+     - 1.229
+     - 1.431
+     - 0.696
+   * - first HOLD ahead of the next LCLK rising edge, ns
+     -
+     - 17.78
+     - 15.10
+     - 4.31
+     - 18.33
+   * - code kept, error in cycles (held_code)
+     - within 2
+     - 73, +0.04
+     - 61, -0.47
+     - 71, -0.57
+     - 34, -0.77
+   * - tester code, error in cycles (tester_code)
+     - within 2
+     - 73, +0.04
+     - 61, -0.47
+     - \-
+     - 34, -0.77
+   * - stress_lv_v, V
+     - at most 1.98
+     - 1.735
+     - 1.754
+     - 1.780
+     - 1.686
+
+At ss_cold_rc_high the logic rail stands at about 1.38 V, LCLK rises 2.7
+ns after CLK with a 10-90% edge of 2.4 ns, and TM_SDO reaches 80% or 20%
+of VDD into the tester's 5 pF 0.4 to 1.8 ns after the CLK falling edge at
+which it is read (0.73 V of 1.62 V at the second bit). The tester code is
+therefore not read at that crossing, and the miss is on the pending list,
+while the code kept in the flip-flops is within 0.6 cycle.

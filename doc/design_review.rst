@@ -246,8 +246,8 @@ the same day on the first cut.
        270.0 uA of idd_ua at tt. With the cells extracted from the kit's
        layouts and on VDDL at 1.5 V the stopped counter drew 11.5 uA at
        tt and 11.4 uA at ss_cold (counter_current bench, runs of
-       2026-12-24), so the regulation bench now draws 155 fF switched at
-       50 MHz from VDDL.
+       2026-12-24), so the regulation bench draws the stopped counter's
+       switched capacitance at 50 MHz from VDDL.
    * - 15
      - A chain of the kit's inverters at ff, 125 C and 1.98 V peaks at
        2.07 V by gate-drain feedthrough, so no switching 1.8 V gate on VDD
@@ -480,3 +480,9 @@ the same day on the first cut.
      - C_top on TOP; tap clamped once VOUT is low.
      - reenable bench: 4.339 V at most against 4.41 V (CI run of commit
        af3da2d).
+   * - 34
+     - HOLD reaching the counter 1 to 4.4 ns before an LCLK edge corrupted
+       the code.
+     - high
+     - HOLD enters one flip-flop; start value 1.
+     - hold_timing bench; startup_cells bench at the crossings.

@@ -883,3 +883,48 @@ below VSS. The largest 200 ns mean after the enables 20 to 300 ns after a
 disable is 4.203 to 4.339 V over every corner and both loads, and the tap
 error at the first crossing -0.73, +0.47 and -0.32 mV at tt, ss_cold and
 ff_hot (CI run of commit af3da2d).
+
+69. Late HOLD corrupts the start-up code
+----------------------------------------
+
+With the counter as its transistor cells in the whole rail at the slow,
+cold crossing with resistors and capacitors high, the first HOLD reached
+the counter 4.34 ns before an LCLK rising edge, and the code went from 71
+to 66 at that edge and kept 66 against 71.3 cycles from enable to the
+first 4.2 V crossing, -5.29 cycles against ±2 (startup_cells bench,
+ss_cold_rc_high, run of 2026-12-26). HOLD is asynchronous to LCLK, since
+the comparator resolves later the smaller its overdrive, and the counter
+took it straight into its window state and into the next-state logic of
+every code bit. Inside the setup window those flip-flops took different
+values of it, so the counter loaded its start value again or updated only
+some bits. The hold_timing bench slides HOLD across the LCLK edge and
+showed the window at every corner: HOLD 1.1 to 1.6 ns ahead of the edge at
+tt, 2.1 to 3.1 ns at ss_cold and 1.2 ns at ff_hot left codes one below or
+three above the code held when HOLD arrived (runs of the same day). The
+d_cosim benches could not show it, because the bridge hands one value of
+HOLD to every flip-flop at the edge, and the tester_pin bench steps its
+tap well clear of the edge. HOLD now enters one flip-flop, and every other
+flip-flop uses its output. The code counts one cycle more, so the start
+value went from 2 to 1. Every one of the 18 HOLD times then kept the code
+held plus one at tt, ss_cold and ff_hot, and the crossing kept 71 against
+71.6 cycles (-0.57, same runs after the change).
+
+70. Counter cells over 1.98 V after the HOLD register
+-----------------------------------------------------
+
+The first synthesis of the counter with its HOLD register put 2.022 V
+across the top NMOS of a nand3_1 at ss_cold in the counter_current bench,
+against 1.935 V before, and 2.019 V at tt (signoff sim runs of
+2026-12-26). All three inputs of that gate fall together at the carry out
+of the low nibble, and its two stack nodes, both at VSS, are coupled to
+-0.52 V while the output rises to the 1.5 V rail. With a largest step of
+0.02 ns against the bench's 0.1 ns the figure rose to 2.044 V, so it is
+not a step artefact. The mapping changes with any edit of the RTL, and the
+worst device moves with it. Four other mappings read 2.007 V (no nand3 or
+nand4, an and4_1), 2.016 V (the flip-flop in a module of its own, a
+nand3_1), 1.996 V (no cell with three or more devices in series, an
+o21ai_0) and 1.984 V (the same without o21ai, a nor2_1 at tt). The
+synthesis now keeps out the cells with three or more devices in series on
+either side and the _0 sizes, and the counter takes 67 cells. The
+counter_current bench then reads 1.892, 1.962 and 1.757 V at tt, ss_cold
+and ff_hot (same day), so the margin is 18 mV and depends on the mapping.

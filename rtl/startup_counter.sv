@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module startup_counter #(
-    parameter logic [7:0] START = 8'd2
+    parameter logic [7:0] START = 8'd1
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -17,6 +17,7 @@ module startup_counter #(
 
     logic       en_meta;
     logic       en_sync;
+    logic       hold_sync;
     logic       counting;
     logic       stopped;
     logic [7:0] code;
@@ -36,6 +37,15 @@ module startup_counter #(
         end
     end
 
+    // HOLD register
+    // HOLD is asynchronous to the clock: the comparator resolves later the
+    // smaller its overdrive. It enters this flip-flop alone, so that every
+    // other flip-flop sees one value of it at each edge.
+    always_ff @(posedge clk or negedge en_clear_n) begin
+        if (!en_clear_n) hold_sync <= 1'b0;
+        else             hold_sync <= hold;
+    end
+
     // Window state
     always_ff @(posedge clk or negedge en_clear_n) begin
         if (!en_clear_n) begin
@@ -43,7 +53,7 @@ module startup_counter #(
             stopped  <= 1'b0;
         end else if (en_sync && !counting && !stopped) begin
             counting <= 1'b1;
-        end else if (counting && hold) begin
+        end else if (counting && hold_sync) begin
             counting <= 1'b0;
             stopped  <= 1'b1;
         end
@@ -58,7 +68,7 @@ module startup_counter #(
             code <= 8'd0;
         end else if (en_sync && !counting && !stopped) begin
             code <= START;
-        end else if (counting && !hold) begin
+        end else if (counting && !hold_sync) begin
             if (code != 8'hff) code <= code + 8'd1;
         end else if (!counting && tm_shift) begin
             code <= {code[6:0], code[7]};

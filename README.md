@@ -1,6 +1,6 @@
 # truboost
 
-truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled. The divider's compensation capacitors sit behind its high-side switch with the string, and its tap is clamped to VSS only once the discharge has emptied the rail, so an enable soon after a disable, with the rail still partly charged, finds the tap at 3/14 of the output or, for about 100 ns, up to 10% above it. An 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled about 0.44 V below VSS. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L. The tester pin TM_SDO is driven from VDD by a taper of g5v0d10v5 inverters (`sdodrv`), because the tester's 5 pF drew about 7 pC from VDDL at each rising edge and slowed the shift past the tester's sample at ss_cold, so TM_SDO swings to VDD.
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled. The divider's compensation capacitors sit behind its high-side switch with the string, and its tap is clamped to VSS only once the discharge has emptied the rail, so an enable soon after a disable, with the rail still partly charged, finds the tap at 3/14 of the output or, for about 100 ns, up to 10% above it. An 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. HOLD is asynchronous to the counter's clock, so it enters one flip-flop and the rest of the counter uses that flip-flop's output. The code therefore counts one cycle past the decision, which its start value of 1 takes up. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled up to about 0.55 V below VSS. For the same reason the counter is mapped onto kit cells with at most two devices in series and none of the _0 sizes. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L. The tester pin TM_SDO is driven from VDD by a taper of g5v0d10v5 inverters (`sdodrv`), because the tester's 5 pF drew about 7 pC from VDDL at each rising edge and slowed the shift past the tester's sample at ss_cold, so TM_SDO swings to VDD.
 
 ## 1. Block diagram
 
@@ -59,7 +59,7 @@ The logic rail's regulator holds VDDL with 12 to 14 mV of ripple at 60 uA, 1.41 
 
 The project rows hold the pump's headroom and timing, the divider's tracking, the tester pin and the wells. pump_current is the pump's current with its output held at 4.2 V, which must cover the 50 uA load with margin at the weakest corner, and pump_supply_ratio is the supply current drawn per unit of that current, which sets the supply current in regulation. plate_skew is the largest time between the two bottom plates of a stage crossing VDD/2 at a phase change, with clkgen driving the real pump. The rising plate always leads slightly. tap_error is the tap less 3/14 of VOUT at the first 4.2 V crossing of each enable, with the divider driven by start-up ramps that the divider bench defines for each corner from the shape of the rail's own start-up.
 
-Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst, and the junction figure `well_forward_v`. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation and band save only the MOS and diode terminals, from the list that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
+Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst, and the junction figure `well_forward_v`. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation, band, reenable, hold_timing and startup_cells save only the MOS and diode terminals, from the lists that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
 The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 5.8 to 14.1 CPU minutes in the CI run, against 24.0, 21.6 and 21.7 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 24.7 to 33.4 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed about 23 minutes in and filled six cores for 25 to 34 minutes, the tester_pin runs ended last, and the whole of CI took 72.4 minutes of wall time on the eight cores, against 32.4 minutes in the CI run of commit b5cfc10 and the 40 minutes of the budget, so `ci_time` is on the pending list.
 
@@ -85,7 +85,7 @@ The sources are arranged as follows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: clkgen, clkdrv, doubler, strongarm, divider, discharge, ldo, sdodrv; clkgen, ldo, strongarm and sdodrv are typed out by the Tcl generators in `xschem/generate/` |
-| `spice/` | hand-written levels above the leaves: pump, truboost, the d_cosim wrapper of the counter |
+| `spice/` | hand-written levels above the leaves: pump, truboost, the counter's d_cosim wrapper and its cell view |
 | `rtl/` | start-up counter in SystemVerilog |
 | `benches/` | ngspice testbenches |
 | `scripts/` | Tcl build steps and measurement scripts |
