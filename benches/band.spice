@@ -110,9 +110,10 @@ set num_threads=1
 set wr_singlescale
 * The largest step is 1 ns, as in the regulation bench. The stop time only
 * bounds a sample whose 0 uA window never closes, which the post script
-* then fails.
+* then fails. A sample that enters the 0 uA window near 4.35 V holds for
+* about 8 us, because the rail then discharges only through the divider.
 stop when v(done) > 0.5
-tran 0.1n 10u 0 1n uic
+tran 0.1n 16u 0 1n uic
 rusage time
 wrdata band.txt v(vout) v(xdut.hold) v(en) v(load_on)
 write stress.raw

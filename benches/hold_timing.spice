@@ -5,7 +5,6 @@
 
 .include $ROOT/build/synth/startup_counter.spice
 
-.csparam vsup = {vdd}
 .include $ROOT/build/stress/hold_timing.save
 
 * ----------------------------------------------------------------------------
@@ -15,7 +14,7 @@
 * CLK rising edge for 170 ns, and HOLD rises about five cycles after the
 * enable's CLK edge. The HOLD pulse repeats 0.5 ns later than the enable
 * in each window, so over the windows it slides from 5.5 ns before a CLK
-* rising edge to 3 ns after it. LCLK rises 1.1 to 2.0 ns after CLK at the
+* rising edge to 3 ns after it. LCLK rises 1.3 to 2.3 ns after CLK at the
 * three corners, so HOLD reaches the counter from more than 6 ns before
 * an LCLK rising edge to just after one.
 

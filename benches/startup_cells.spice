@@ -8,7 +8,6 @@
 .include $ROOT/spice/pump.spice
 .include $ROOT/spice/truboost.spice
 
-.csparam vsup = {vdd}
 .include $ROOT/build/stress/startup_cells.save
 
 .option method=gear
@@ -27,8 +26,7 @@
 .param t_edge  = 0.2n
 .param i_load  = 50u
 
-.csparam t_shift = {t_shift}
-.csparam t_stop  = {t_stop}
+.csparam t_stop = {t_stop}
 
 * ----------------------------------------------------------------------------
 * Supply and inputs

@@ -38,8 +38,8 @@ module startup_counter #(
     end
 
     // HOLD register
-    // HOLD is asynchronous to the clock: the comparator resolves later the
-    // smaller its overdrive. It enters this flip-flop alone, so that every
+    // HOLD is asynchronous to the clock, since the comparator resolves later
+    // the smaller its overdrive, so it enters this flip-flop alone and every
     // other flip-flop sees one value of it at each edge.
     always_ff @(posedge clk or negedge en_clear_n) begin
         if (!en_clear_n) hold_sync <= 1'b0;
