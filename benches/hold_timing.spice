@@ -95,6 +95,8 @@ crun      run       0  10f
 cvddl     vddl      0  50f
 ctester   tm_sdo    0  5p
 
+* Gear integration, as in the tester_pin bench, because trapezoidal
+* integration rang on the counter cells' stack nodes.
 .option method=gear
 
 * ----------------------------------------------------------------------------

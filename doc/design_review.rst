@@ -481,8 +481,8 @@ the same day on the first cut.
      - reenable bench: 4.339 V at most against 4.41 V (CI run of commit
        af3da2d).
    * - 34
-     - HOLD reaching the counter 1 to 4.4 ns before an LCLK edge corrupted
-       the code.
+     - HOLD 1 to 4.4 ns before an LCLK edge corrupted the code.
      - high
      - HOLD enters one flip-flop; start value 1.
-     - hold_timing bench; startup_cells bench at the crossings.
+     - hold_timing: code held plus one at every HOLD time and corner (CI
+       run of 4f3f962); startup_cells at crossings.

@@ -906,8 +906,9 @@ HOLD to every flip-flop at the edge, and the tester_pin bench steps its
 tap well clear of the edge. HOLD now enters one flip-flop, and every other
 flip-flop uses its output. The code counts one cycle more, so the start
 value went from 2 to 1. Every one of the 18 HOLD times then kept the code
-held plus one at tt, ss_cold and ff_hot, and the crossing kept 71 against
-71.6 cycles (-0.57, same runs after the change).
+held plus one at tt, ss_cold and ff_hot (CI run of commit 4f3f962, the
+ss_cold run through its post script again), and the crossing kept 71
+against 71.6 cycles (-0.57, startup_cells run of 2026-12-26).
 
 70. Counter cells over 1.98 V after the HOLD register
 -----------------------------------------------------

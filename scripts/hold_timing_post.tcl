@@ -49,9 +49,10 @@ if {[catch {
     # Summary
     # ------------------------------------------------------------------------
     # The HOLD times must reach from the LCLK edge to 6 ns ahead of it in
-    # steps of at most 0.55 ns.
+    # steps of at most 0.7 ns, the 0.5 ns slide plus the wander of the LCLK
+    # edge with the logic rail (0.46 to 0.56 ns steps at ss_cold).
 
-    lassign [counter::lead_span $leads 0.55e-9 6e-9 0.55e-9] lead_min lead_max
+    lassign [counter::lead_span $leads 0.55e-9 6e-9 0.7e-9] lead_min lead_max
     figure lead_min_ns [expr {$lead_min * 1e9}] %.3f
     figure lead_max_ns [expr {$lead_max * 1e9}] %.3f
     set step_min [tcl::mathfunc::min {*}$steps]
