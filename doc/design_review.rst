@@ -177,8 +177,10 @@ the same day on the first cut.
      - One decision a cycle lets three to four 80 mV transfers pass at
        ff_hot, 240 to 320 mV of ripple.
      - medium
-     - The comparator decides at every CLK edge and a freeze latch stops
-       the pump at the next edge.
+     - The comparator decides after each CLK edge, except where the CLKC
+       pulses of two edges run together, which happens on some edges at tt
+       and more at ss_cold; that edge makes no new decision. A freeze latch
+       stops the pump at the next edge.
      - ripple_mv at every corner at 0 and 50 uA. At 50 and 0 uA the ripple
        was 92 and 63 mV at tt, 34 and 24 mV at ss_cold and 131 and 100 mV
        at ff_hot with capacitors high, against 200 mV (regulation bench,

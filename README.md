@@ -1,6 +1,6 @@
 # truboost
 
-truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference at every CLK edge and freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled. The divider's compensation capacitors sit behind its high-side switch with the string, and its tap is clamped to VSS only once the discharge has emptied the rail, so an enable soon after a disable, with the rail still partly charged, finds the tap at 3/14 of the output or, for about 100 ns, up to 10% above it. An 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. HOLD is asynchronous to the counter's clock, so it enters one flip-flop and the rest of the counter uses that flip-flop's output. The code therefore counts one cycle past the decision, which its start value of 1 takes up. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled up to about 0.55 V below VSS. For the same reason the counter is mapped onto kit cells with at most two devices in series and none of the _0 sizes. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L. The tester pin TM_SDO is driven from VDD by a taper of g5v0d10v5 inverters (`sdodrv`), because the tester's 5 pF drew about 7 pC from VDDL at each rising edge and slowed the shift past the tester's sample at ss_cold, so TM_SDO swings to VDD.
+truboost is a regulated 4.2 V boost rail for a SKY130 automotive sensor-interface chip. It is generated from the 1.8 V core supply (1.62 to 1.98 V, -40 to 125 C) by a two-stage cross-coupled charge pump clocked at 50 MHz, after the cascaded voltage doublers of Favrat as described in "Charge Pump Circuits for Low-Voltage Applications". Each stage is a cross-coupled NMOS doubler whose serial PMOS switches are driven by forward-controlled dynamic inverters, after "A New CMOS Charge Pump for Low Voltage Applications" (sections II and III), so the ideal output is 3VDD. Every pump device is g5v0d10v5, and each stage's NMOS sit in an isolated p-well in deep n-well tied to the stage input. The flying capacitors are 7 pF. Their bottom plates are driven by g5v0d10v5 drivers on VDD whose pull-up follows the plate's own phase and whose pull-down follows the other phase, so both plates of a stage switch on the same clock edge and cross near mid-swing at every corner. A StrongARM comparator compares the output, divided by 14/3 in a res_xhigh_po string, with the 0.9 V reference after each CLK edge, except where the CLKC pulses of two edges run together, which happens on some edges at tt and more at ss_cold; that edge makes no new decision. The comparator freezes the pump clock while the output is above 4.2 V. A discharge switch pulls the rail and the middle node down while the block is disabled. The divider's compensation capacitors sit behind its high-side switch with the string, and its tap is clamped to VSS only once the discharge has emptied the rail, so an enable soon after a disable, with the rail still partly charged, finds the tap at 3/14 of the output or, for about 100 ns, up to 10% above it. An 8-bit counter in SystemVerilog records the clock cycles from enable to the first hold decision for the production tester. HOLD is asynchronous to the counter's clock, so it enters one flip-flop and the rest of the counter uses that flip-flop's output. The code therefore counts one cycle past the decision, which its start value of 1 takes up. Every switching 1.8 V device (clkgen, the comparator and the counter) runs from the internal logic rail VDDL, set to 1.5 V (VREF times 5/3) by the regulator leaf `ldo`, because a switching gate on VDD overshoots its rails at ff_hot, where VDD is 1.98 V itself, and the stack nodes of the counter's kit cells are coupled up to about 0.55 V below VSS. For the same reason the counter is mapped onto kit cells with at most two devices in series and none of the _0 sizes. The pins that swing to VDD meet only g5v0d10v5 gates on VDDL, and g5v0d10v5 gates on VDD take the VDDL-level enable EN_L. The tester pin TM_SDO is driven from VDD by a taper of g5v0d10v5 inverters (`sdodrv`), because the tester's 5 pF drew about 7 pC from VDDL at each rising edge and slowed the shift past the tester's sample at ss_cold, so TM_SDO swings to VDD. To read the code, the tester raises TM_SHIFT just after a CLK rising edge (0.2 ns after it in the tester_pin testbench) and holds it for exactly eight CLK periods. TM_SDO shows bit 7 before the first rising edge with TM_SHIFT high and the next lower bit after each such edge (bit 7 again after the eighth), and is read at the CLK falling edge. A TM_SHIFT raised after a CLK falling edge can miss the first rising edge at ss_cold, and the code then reads and stays rotated by one bit.
 
 ## 1. Block diagram
 
@@ -37,7 +37,7 @@ The figures below come from the CI run of commit 4f3f962 (2026-12-26, `.ci/run` 
 | well_forward (project) | at most 0.3 V | 1.094 V (pending) | 1.152 V (pending) | 0.946 V (pending) | regulation |
 | tap_error (project) | within 1 mV | -0.73, -0.73 mV | +0.47, +0.47 mV | -0.32, -0.32 mV | divider |
 | ldo_phase_margin | at least 45 degrees at VDD 1.8 and 1.98 V | 54.9 degrees (1.98 V) | 51.3 degrees (1.98 V) | 46.5 degrees (1.8 V) | ldo |
-| disabled_current | at most 5 uA at ff_hot | | | 2.03 uA | disabled |
+| disabled_current | at most 5 uA at ff_hot | | | 2.03 uA, 2 to 3 us after a power-up with EN low | disabled |
 | disabled_clock_delta (project) | within 0.1 uA | 0.001 uA | 0.001 uA | 0.000 uA | disabled |
 | pump_current (project) | at least 80 uA at 4.2 V | 335.3 uA | 120.5 uA | 555.1 uA | doubler_current |
 | pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
@@ -52,7 +52,7 @@ The figures below come from the CI run of commit 4f3f962 (2026-12-26, `.ci/run` 
 
 The junction figure well_forward is the largest forward bias over time of every MOS source and drain junction to its bulk and of every kit diode in the netlist, printed with the worst device, its terminals and the time. It reads about 1 V at every corner, at the stage-2 gate-inverter PMOS drain above its serial PMOS well during start-up, while V1 is still below VDD. The serial PMOS wells themselves now lag their flying nodes by at most 0.70 V at tt, against 1.02 V before their switches were widened to 24/0.5, and the cross-coupled NMOS drains, the resting stage-1 flying nodes and stage 2's resting gate nodes are also over the limit. Three recorded attempts showed that sizing cannot bring these within 0.3 V, and the fix needs a change of the pump's rest state and well arrangement, so the row stays on the pending list with the attempts. The other benches that print the figure read 0.27 to 0.34 V (divider), 0.27 to 0.41 V (counter_current), 0.42 to 0.47 V (tester_pin, inside the kit's flip-flops just after EN falls), 0.43 to 0.49 V (hold_timing), 0.66 to 0.86 V (disabled), 0.66 to 1.06 V (clkgen_stress), 0.96 to 1.17 V (doubler_current), 0.95 to 1.16 V (reenable) and 1.09 to 1.10 V (band), same CI run. The divider's p-well junction is still a linear capacitor, because the kit's pw2dn diode with its anode off ground stops ngspice.
 
-The wider well switches and the stage-2 gate inverters of 8/0.5 and 4/0.5 raise the pump current at 4.2 V at ss_cold from 103.6 to 120.5 uA, and with the 1.40 V phases that clkgen gives from VDDL it is 114.9 uA (doubler_current at ss_cold with its phases set to 1.40 V in a scratch copy, run of 2026-12-25). The disabled current at ff_hot rose from 1.12 to 2.03 uA with the change of the wells. VOUT still rises to about 4.32 V after the first hold at tt and ff_hot, whose cause is not yet traced. The 50 uA ripple at tt and ff_hot reads 70 and 115 mV. It read 122 and 130 mV in the CI run of commit b5cfc10, before the divider's compensation moved behind its switch, and which part of that change lowered it was not traced.
+The wider well switches and the stage-2 gate inverters of 8/0.5 and 4/0.5 raise the pump current at 4.2 V at ss_cold from 103.6 to 120.5 uA, and with the 1.40 V phases that clkgen gives from VDDL it is 114.9 uA (doubler_current at ss_cold with its phases set to 1.40 V in a scratch copy, run of 2026-12-25). The disabled current at ff_hot rose from 1.12 to 2.03 uA with the change of the wells. After a disable, and after a power-up from rest, the disabled current is higher for several microseconds while the logic rail's standing loop settles (4.76 uA 2 to 3 us after a power-up from rest, from the pending list). VOUT still rises to about 4.32 V after the first hold at tt and ff_hot, whose cause is not yet traced. The 50 uA ripple at tt and ff_hot reads 70 and 115 mV. It read 122 and 130 mV in the CI run of commit b5cfc10, before the divider's compensation moved behind its switch, and which part of that change lowered it was not traced.
 
 The tester pin TM_SDO swings to VDD through `sdodrv`. The tester_pin bench holds the code 01010101 in the transistor counter and reads it through 5 pF with EN high and with EN low, sampling on the CLK falling edge 10 ns after each shifting edge. Every bit is read correctly at every corner, VDDL droops by 40 to 78 mV over a read, and the peak pin current is 2.3 to 5.8 mA. At ss_cold the first bit reaches 87% of VDD at the sample, against the 80% the bench counts as a one.
 
