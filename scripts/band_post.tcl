@@ -5,7 +5,6 @@
 
 set here [file dirname [info script]]
 source [file join $here post.tcl]
-source [file join $here regulation.tcl]
 
 # ----------------------------------------------------------------------------
 # Start-up and regulation at 50 uA and at 0 uA
@@ -28,17 +27,7 @@ if {[catch {
 }
 
 # ----------------------------------------------------------------------------
-# Device stress
+# Device stress and CPU time
 # ----------------------------------------------------------------------------
 
-device_stress
-
-# ----------------------------------------------------------------------------
-# CPU time of the simulation
-# ----------------------------------------------------------------------------
-
-if {[catch {
-    figure cpu_min [regulation::run_cpu_minutes $dir]
-} message]} {
-    fail $message
-}
+stress_and_cpu

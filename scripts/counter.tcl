@@ -47,6 +47,14 @@ proc counter::less_half_rail {signal rail} {
 # Stops against HOLD
 # ----------------------------------------------------------------------------
 
+# HOLD's first rise after from and the next LCLK rising edge, as
+# {arrival edge}, from both waveforms less half of the rail
+proc counter::hold_and_edge {time hold_mid lclk_mid from {to inf}} {
+    set arrival [measure::first_crossing $time $hold_mid 0 rise $from $to]
+    set edge [measure::first_crossing $time $lclk_mid 0 rise $arrival $to]
+    return [list $arrival $edge]
+}
+
 # One entry a window of EN as {lead before after}: lead is the time from
 # HOLD's rise through half the rail to the next LCLK rising edge, before
 # the code held 1 ns ahead of that edge, and after the code 2 ns before
@@ -72,8 +80,7 @@ proc counter::stops {time en lclk hold rail bits vdd period} {
         if {$fall eq ""} {
             error "counter: EN rises at $rise and never falls"
         }
-        set arrival [measure::first_crossing $time $hold_mid 0 rise $rise $fall]
-        set edge [measure::first_crossing $time $lclk_mid 0 rise $arrival $fall]
+        lassign [hold_and_edge $time $hold_mid $lclk_mid $rise $fall] arrival edge
         set before [code_at $time $bits $rail [expr {$edge - 1e-9}]]
         set after [code_at $time $bits $rail [expr {$fall - 2e-9}]]
         set earlier [code_at $time $bits $rail [expr {$fall - 2e-9 - $period}]]

@@ -5,7 +5,6 @@
 
 set here [file dirname [info script]]
 source [file join $here post.tcl]
-source [file join $here regulation.tcl]
 source [file join $here counter.tcl]
 
 set bits {code7 code6 code5 code4 code3 code2 code1 code0}
@@ -65,10 +64,4 @@ if {[catch {
     fail $message
 }
 
-device_stress
-
-if {[catch {
-    figure cpu_min [regulation::run_cpu_minutes $dir]
-} message]} {
-    fail $message
-}
+stress_and_cpu

@@ -4,6 +4,7 @@
 
 set post_here [file dirname [info script]]
 source [file join $post_here measure.tcl]
+source [file join $post_here regulation.tcl]
 
 proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
@@ -29,5 +30,16 @@ proc device_stress {args} {
         exec [info nameofexecutable] $script {*}$args >@ stdout 2>@ stderr
     }]} {
         fail "device stress failed"
+    }
+}
+
+# Stress figures, then the analysis time that the deck's "rusage time"
+# printed in the run log
+proc stress_and_cpu {} {
+    device_stress
+    if {[catch {
+        figure cpu_min [regulation::run_cpu_minutes $::dir]
+    } message]} {
+        fail $message
     }
 }

@@ -5,7 +5,6 @@
 
 set here [file dirname [info script]]
 source [file join $here post.tcl]
-source [file join $here regulation.tcl]
 
 # Window of the judged mean and the least span after each band entry, s
 set window 200e-9
@@ -44,17 +43,7 @@ if {[catch {
 }
 
 # ----------------------------------------------------------------------------
-# Device stress
+# Device stress and CPU time
 # ----------------------------------------------------------------------------
 
-device_stress
-
-# ----------------------------------------------------------------------------
-# CPU time of the simulation
-# ----------------------------------------------------------------------------
-
-if {[catch {
-    figure cpu_min [regulation::run_cpu_minutes $dir]
-} message]} {
-    fail $message
-}
+stress_and_cpu

@@ -5,7 +5,6 @@
 
 set here [file dirname [info script]]
 source [file join $here post.tcl]
-source [file join $here regulation.tcl]
 
 # ----------------------------------------------------------------------------
 # Deck and waveforms
@@ -81,19 +80,7 @@ if {[catch {
 }
 
 # ----------------------------------------------------------------------------
-# Device stress
+# Device stress and CPU time
 # ----------------------------------------------------------------------------
 
-device_stress
-
-# ----------------------------------------------------------------------------
-# CPU time of the simulation
-# ----------------------------------------------------------------------------
-# The deck ends its run with "rusage time", which prints ngspice's own
-# analysis time.
-
-if {[catch {
-    figure cpu_min [regulation::run_cpu_minutes $dir]
-} message]} {
-    fail $message
-}
+stress_and_cpu

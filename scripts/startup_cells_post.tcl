@@ -5,7 +5,6 @@
 
 set here [file dirname [info script]]
 source [file join $here post.tcl]
-source [file join $here regulation.tcl]
 source [file join $here counter.tcl]
 
 set bits {code7 code6 code5 code4 code3 code2 code1 code0}
@@ -37,8 +36,7 @@ if {[catch {
     # HOLD and LCLK swing to the logic rail
     set hold_mid [counter::less_half_rail $hold $vddl]
     set lclk_mid [counter::less_half_rail $lclk $vddl]
-    set arrival [measure::first_crossing $time $hold_mid 0 rise $enable]
-    set edge [measure::first_crossing $time $lclk_mid 0 rise $arrival]
+    lassign [counter::hold_and_edge $time $hold_mid $lclk_mid $enable] arrival edge
     figure first_hold_lead_ns [expr {($edge - $arrival) * 1e9}] %.3f
 
     # ------------------------------------------------------------------------
@@ -69,10 +67,4 @@ if {[catch {
     figure code_error_cycles $error
 }
 
-device_stress
-
-if {[catch {
-    figure cpu_min [regulation::run_cpu_minutes $dir]
-} message]} {
-    fail $message
-}
+stress_and_cpu
