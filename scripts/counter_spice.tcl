@@ -83,9 +83,25 @@ proc extracted_cell {type} {
         puts stderr "counter_spice: $path does not hold $type with the kit's ports"
         exit 1
     }
+    # Magic writes the parasitic capacitors in an order that changes from
+    # one extraction to the next, and ngspice's results move with the order
+    # of the cards, so each one's two nodes are put in order and the cards
+    # are sorted by their nodes and renumbered.
     set body {}
+    set capacitors {}
     foreach line [split $text \n] {
         if {[string match "\\**" $line] || [string trim $line] eq ""} continue
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> a b value]} {
+            lappend capacitors "[join [lsort [list $a $b]]] $value"
+            continue
+        }
+        if {[string match ".ends*" $line]} {
+            set index 0
+            foreach rest [lsort $capacitors] {
+                lappend body "C$index $rest"
+                incr index
+            }
+        }
         regsub "^\\.subckt $type " $line ".subckt counter_$type " line
         lappend body $line
     }
