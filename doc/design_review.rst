@@ -487,4 +487,4 @@ the same day on the first cut.
      - high
      - HOLD enters one flip-flop; start value 1.
      - hold_timing: code held plus one at every HOLD time and corner (CI
-       run of 4f3f962); startup_cells at crossings.
+       run of 6eb15cc); startup_cells at crossings.

@@ -929,3 +929,21 @@ synthesis now keeps out the cells with three or more devices in series on
 either side and the _0 sizes, and the counter takes 67 cells. The
 counter_current bench then reads 1.892, 1.962 and 1.757 V at tt, ss_cold
 and ff_hot (same day), so the margin is 18 mV and depends on the mapping.
+
+71. Counter cell netlist in a different order at each build
+-----------------------------------------------------------
+
+Two builds of the same commit gave counter netlists with the same 599
+parasitic capacitors in different orders, and with the two nodes of a
+capacitor swapped, because Magic writes them in an order that changes from
+one extraction to the next. ngspice's results move with the order of the
+cards: on the same commit the hold_timing bench at tt read stress_lv
+1.895 V on one build and 1.841 V on another (signoff sim run and CI run
+of commit fd36d18, 2026-12-26), and clkgen_stress, which loads clkgen with
+the counter's cells, moved by up to 5 mV between the CI runs of commits
+fd36d18 and 6eb15cc, which differ only in this order. The generator of the
+counter's netlist now puts each capacitor's nodes in order, sorts the
+capacitors of each cell and renumbers them, so every build gives the same
+netlist byte for byte. The spread shows how much a stress figure of the
+counter's cells can move with nothing in the circuit changed, against the
+18 mV margin of counter_current at ss_cold.

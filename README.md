@@ -20,7 +20,7 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from the CI run of commit 4f3f962 (2026-12-26, `.ci/run` on a clean clone with HOME unset, 71.9 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF FAIL, because the hold_timing post script at ss_cold stopped on its own coverage check (a 0.556 ns step between two HOLD times against the 0.55 ns it then allowed), so that run gave no figure there. The check now allows 0.7 ns, and the ss_cold figures of the hold_timing rows come from the present post script run again on that run's waveforms. Every other row met in the CI run of commit af3da2d is still met, the new hold_stop_counts and hold_stop_spread rows are met at tt and ff_hot, the planted divider fault was caught, the ten samples of the band bench gave output means of 4.206 to 4.274 V, and the comparator offset sigma was 2.58 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure, all on the pending list. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench, and the reenable row gives the worse of its two loads.
+The figures below come from the CI run of commit 6eb15cc (2026-12-26, `.ci/run` on a clean clone with HOME unset, 69.8 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN: every row that is built was met at every corner but the junction figure and the stretch efficiency, the planted divider fault was caught, the ten samples of the band bench gave output means of 4.206 to 4.274 V, and the comparator offset sigma was 2.58 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure; all but the stretch row are on the pending list. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench, and the reenable row gives the worse of its two loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from the CI run of commit 4f3f962 (2026-12-26, `.ci/run` 
 | startup | at most 3 us | 0.774, 0.751 us | 1.369, 1.296 us | 0.534, 0.523 us | regulation |
 | supply_current | at most 400 uA at tt | 286.3 uA | | | regulation |
 | tester_code | -2 to 2 cycles | -0.30, -0.18 | -0.49, -0.00 | +0.19, -0.28 | regulation |
-| efficiency (stretch) | at least 50% at tt | 41.1% (missed) | | | regulation |
+| efficiency (stretch) | at least 50% at tt | 41.0% (missed) | | | regulation |
 | stress_lv | at most 1.98 V | 1.653 V | 1.806 V | 1.674 V | regulation |
 | stress_hv | at most 5.5 V | 4.433 V | 4.417 V | 4.496 V | regulation |
 | reenable_band (project) | at most 4.41 V | 4.257 V | 4.227 V | 4.308 V | reenable |
@@ -42,12 +42,12 @@ The figures below come from the CI run of commit 4f3f962 (2026-12-26, `.ci/run` 
 | pump_current (project) | at least 80 uA at 4.2 V | 335.3 uA | 120.5 uA | 555.1 uA | doubler_current |
 | pump_supply_ratio (project) | at most 7 at tt | 4.46 | | | doubler_current |
 | phase_nonoverlap (project) | at least 0 ns | 1.071 ns | 1.405 ns | 0.799 ns | clkgen_stress |
-| plate_skew (project) | at most 0.5 ns | 0.219 ns | 0.391 ns | 0.142 ns | clkgen_stress |
-| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.883 V | 1.950 V | 1.745 V | clkgen_stress |
+| plate_skew (project) | at most 0.5 ns | 0.218 ns | 0.391 ns | 0.142 ns | clkgen_stress |
+| stress_lv_clkgen_stress (project) | at most 1.98 V | 1.883 V | 1.951 V | 1.745 V | clkgen_stress |
 | stress_lv_counter_current (project) | at most 1.98 V | 1.892 V | 1.962 V | 1.757 V | counter_current |
 | tester_pin_bits (project) | 0 bits | 0 | 0 | 0 | tester_pin |
-| hold_stop_counts (project) | 0 to 1 | 1 | 1 (post re-run) | 1 | hold_timing |
-| hold_stop_spread (project) | at most 1 | 0 | 0 (post re-run) | 0 | hold_timing |
+| hold_stop_counts (project) | 0 to 1 | 1 | 1 | 1 | hold_timing |
+| hold_stop_spread (project) | at most 1 | 0 | 0 | 0 | hold_timing |
 | model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
 The junction figure well_forward is the largest forward bias over time of every MOS source and drain junction to its bulk and of every kit diode in the netlist, printed with the worst device, its terminals and the time. It reads about 1 V at every corner, at the stage-2 gate-inverter PMOS drain above its serial PMOS well during start-up, while V1 is still below VDD. The serial PMOS wells themselves now lag their flying nodes by at most 0.70 V at tt, against 1.02 V before their switches were widened to 24/0.5, and the cross-coupled NMOS drains, the resting stage-1 flying nodes and stage 2's resting gate nodes are also over the limit. Three recorded attempts showed that sizing cannot bring these within 0.3 V, and the fix needs a change of the pump's rest state and well arrangement, so the row stays on the pending list with the attempts. The other benches that print the figure read 0.27 to 0.34 V (divider), 0.27 to 0.41 V (counter_current), 0.42 to 0.47 V (tester_pin, inside the kit's flip-flops just after EN falls), 0.43 to 0.49 V (hold_timing), 0.66 to 0.86 V (disabled), 0.66 to 1.06 V (clkgen_stress), 0.96 to 1.17 V (doubler_current), 0.95 to 1.16 V (reenable) and 1.09 to 1.10 V (band), same CI run. The divider's p-well junction is still a linear capacitor, because the kit's pw2dn diode with its anode off ground stops ngspice.
@@ -56,7 +56,7 @@ The wider well switches and the stage-2 gate inverters of 8/0.5 and 4/0.5 raise 
 
 The tester pin TM_SDO swings to VDD through `sdodrv`. The tester_pin bench holds the code 01010101 in the transistor counter and reads it through 5 pF with EN high and with EN low, sampling on the CLK falling edge 10 ns after each shifting edge. Every bit is read correctly at every corner, VDDL droops by 40 to 78 mV over a read, and the peak pin current is 2.3 to 5.8 mA. At ss_cold the first bit reaches 87% of VDD at the sample, against the 80% the bench counts as a one.
 
-The hold_timing bench runs the counter's cells with the logic rail's regulator, clkgen and the comparator, and drives the counter's HOLD from a source that follows VDDL, through 5 kOhm, in place of the comparator's output. It enables the counter 18 times, and in each window HOLD rises 0.5 ns later against CLK, so it reaches the counter from just after an LCLK rising edge to about 6 ns ahead of one. The bench reads the code held just before the first LCLK rising edge after HOLD and the code kept at the end of the window. hold_stop_counts is the fewest counts from the one to the other over the windows and hold_stop_spread the most less the fewest. Every window kept the code held plus one at every corner (CI run of commit 4f3f962, with the ss_cold run through the present post script again). How late in the cycle HOLD comes is set by the comparator's overdrive at its first decision, which nothing controls.
+The hold_timing bench runs the counter's cells with the logic rail's regulator, clkgen and the comparator, and drives the counter's HOLD from a source that follows VDDL, through 5 kOhm, in place of the comparator's output. It enables the counter 18 times, and in each window HOLD rises 0.5 ns later against CLK, so it reaches the counter from just after an LCLK rising edge to about 6 ns ahead of one. The bench reads the code held just before the first LCLK rising edge after HOLD and the code kept at the end of the window. hold_stop_counts is the fewest counts from the one to the other over the windows and hold_stop_spread the most less the fewest. Every window kept the code held plus one at every corner (CI run of commit 6eb15cc). How late in the cycle HOLD comes is set by the comparator's overdrive at its first decision, which nothing controls.
 
 The reenable bench enables the whole rail from rest, disables it about 0.6 us after the band entry at ss_cold, and enables it again after each of four disables, 20, 50, 100 and 300 ns later, while the discharge switch is still emptying the rail, at 0 and at 50 uA. Each later enable stays on for 4.6 us, and the post script fails unless at least 3 us follow its band entry. reenable_band is the largest 200 ns mean of VOUT from each band entry to the next disable. The rail held 1.7 to 3.9 V at the enables 20 to 100 ns after a disable. The largest mean at each corner came at 0 uA after the 300 ns gap, which is a start-up from rest and carries the overshoot after the first hold that every start-up shows. The bench also prints VOUT at each enable, the tap less 3/14 of VOUT at the first hold after it, and the peak of VOUT.
 
@@ -66,7 +66,7 @@ The project rows hold the pump's headroom and timing, the divider's tracking, th
 
 Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst, and the junction figure `well_forward_v`. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation, band, reenable, hold_timing and startup_cells save only the MOS and diode terminals, from the lists that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
-The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 3.2 to 13.7 CPU minutes in the CI run, against 22.2, 20.3 and 21.9 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. In the tenth sample the comparator decided to run with the tap 12 to 22 mV above VREF in the 0.15 us before the step to 0 uA, with CLKC's reset between decisions 1 to 5 ns long or missing, so VOUT rose to 4.35 V and the 0 uA hold lasted about 8 us. The bench therefore runs up to 16 us, and the wrong decisions are on the pending list (comparator_reset). The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 22.0 to 28.4 CPU minutes, and each of the three hold_timing runs, 3.9 us of the regulator, clkgen, the comparator and the counter's cells, 19.0 to 22.6 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed, the hold_timing and tester_pin runs ended last, and the whole of CI took 71.9 minutes of wall time on the eight cores, against 72.4 minutes in the CI run of commit af3da2d and the 40 minutes of the budget, so `ci_time` is on the pending list.
+The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 2.8 to 11.3 CPU minutes in the CI run, against 20.0, 17.7 and 19.9 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. In the tenth sample the comparator decided to run with the tap 12 to 22 mV above VREF in the 0.15 us before the step to 0 uA, with CLKC's reset between decisions 1 to 5 ns long or missing, so VOUT rose to 4.35 V and the 0 uA hold lasted about 8 us. The bench therefore runs up to 16 us, and the wrong decisions are on the pending list (comparator_reset). The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 22.0 to 28.4 CPU minutes, and each of the three hold_timing runs, 3.9 us of the regulator, clkgen, the comparator and the counter's cells, 19.0 to 22.6 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed, the hold_timing and tester_pin runs ended last, and the whole of CI took 71.9 minutes of wall time on the eight cores, against 72.4 minutes in the CI run of commit af3da2d and the 40 minutes of the budget, so `ci_time` is on the pending list.
 
 The block testbenches were also run at the crossings of the specification's ranges (slow and hot or fast and cold at 1.62 V, and the passives against the transistors). The slow, cold crossing with resistors and capacitors high stops two testbenches and misses the regulator's phase margin and the divider's tracking, and the fast, hot crossing with them low misses the divider's tracking. The document Corner crossings gives the run and its table, and the misses are on the pending list. The block testbenches were run there on the design of commit 487f22f and have not been run again since. The whole rail with the counter as its cells (startup_cells bench) was run at the four crossings with the counter as it is now (signoff sim runs of 2026-12-26). The codes kept are within 0.8 cycle of the first 4.2 V crossing at every crossing. At ss_cold_rc_high, however, TM_SDO settles 0.4 to 1.8 ns after the CLK falling edge at which the tester reads it, so the tester code is not read there, and that miss is on the pending list.
 
