@@ -66,7 +66,7 @@ The project rows hold the pump's headroom and timing, the divider's tracking, th
 
 Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst, and the junction figure `well_forward_v`. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation, band, reenable, hold_timing and startup_cells save only the MOS and diode terminals, from the lists that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
-The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 2.8 to 11.3 CPU minutes in the CI run, against 20.0, 17.7 and 19.9 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. In the tenth sample the comparator decided to run with the tap 12 to 22 mV above VREF in the 0.15 us before the step to 0 uA, with CLKC's reset between decisions 1 to 5 ns long or missing, so VOUT rose to 4.35 V and the 0 uA hold lasted about 8 us. The bench therefore runs up to 16 us, and the wrong decisions are on the pending list (comparator_reset). The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 22.0 to 28.4 CPU minutes, and each of the three hold_timing runs, 3.9 us of the regulator, clkgen, the comparator and the counter's cells, 19.0 to 22.6 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed, the hold_timing and tester_pin runs ended last, and the whole of CI took 71.9 minutes of wall time on the eight cores, against 72.4 minutes in the CI run of commit af3da2d and the 40 minutes of the budget, so `ci_time` is on the pending list.
+The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 2.8 to 11.3 CPU minutes in the CI run, against 20.0, 17.7 and 19.9 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. In the tenth sample the comparator decided to run with the tap 12 to 22 mV above VREF in the 0.15 us before the step to 0 uA, with CLKC's reset between decisions 1 to 5 ns long or missing, so VOUT rose to 4.35 V and the 0 uA hold lasted about 8 us. The bench therefore runs up to 16 us, and the wrong decisions are on the pending list (comparator_reset). The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 24.2 to 34.1 CPU minutes, and each of the three hold_timing runs, 3.9 us of the regulator, clkgen, the comparator and the counter's cells, 16.4 to 18.6 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed, the tester_pin and hold_timing runs ended last, and the whole of CI took 69.8 minutes of wall time on the eight cores, against 71.9 and 72.4 minutes in the CI runs of commits 4f3f962 and af3da2d and the 40 minutes of the budget, so `ci_time` is on the pending list.
 
 The block testbenches were also run at the crossings of the specification's ranges (slow and hot or fast and cold at 1.62 V, and the passives against the transistors). The slow, cold crossing with resistors and capacitors high stops two testbenches and misses the regulator's phase margin and the divider's tracking, and the fast, hot crossing with them low misses the divider's tracking. The document Corner crossings gives the run and its table, and the misses are on the pending list. The block testbenches were run there on the design of commit 487f22f and have not been run again since. The whole rail with the counter as its cells (startup_cells bench) was run at the four crossings with the counter as it is now (signoff sim runs of 2026-12-26). The codes kept are within 0.8 cycle of the first 4.2 V crossing at every crossing. At ss_cold_rc_high, however, TM_SDO settles 0.4 to 1.8 ns after the CLK falling edge at which the tester reads it, so the tester code is not read there, and that miss is on the pending list.
 
