@@ -15,14 +15,23 @@
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* One enable at 50 uA from a power-up, then a readout with EN high once the
-* rail has settled at every corner. TM_SHIFT is raised 0.2 ns after a CLK
-* rising edge and held for eight periods, as the tester does.
+* A power-up and an enable at 50 uA, then a second enable at 0 uA once the
+* discharge has emptied the rail. After each enable the code is read with
+* EN high while the rail regulates, and again soon after the disable.
+* TM_SHIFT is raised 0.2 ns after a CLK rising edge and held for eight
+* periods, as the tester does. Enables and disables sit off the clock grid.
 
 .param t_rst   = 200n
-.param t_en    = 610n
-.param t_shift = 3010.2n
-.param t_stop  = 3200n
+.param t_en1   = 610n
+.param t_sh1   = 3010.2n
+.param t_dis1  = 3203n
+.param t_sh2   = 3510.2n
+.param t_en2   = 4213n
+.param t_sh3   = 6010.2n
+.param t_dis2  = 6203n
+.param t_sh4   = 6510.2n
+.param t_stop  = 6700n
+.param t_read  = 160n
 .param t_edge  = 0.2n
 .param i_load  = 50u
 
@@ -45,12 +54,18 @@ rref  vref_src  vref  10k
 vrst  rst_src  0  pwl(0 0 {t_rst} 0 {t_rst+t_edge} {vdd})
 rrst  rst_src  rst_n  1k
 
-ven   en_src  0  pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd})
+ven   en_src  0  pwl(0 0
++     {t_en1} 0 {t_en1+t_edge} {vdd}
++     {t_dis1} {vdd} {t_dis1+t_edge} 0
++     {t_en2} 0 {t_en2+t_edge} {vdd}
++     {t_dis2} {vdd} {t_dis2+t_edge} 0)
 ren   en_src  en  1k
 
 vtm   tm_src  0  pwl(0 0
-+     {t_shift} 0 {t_shift+t_edge} {vdd}
-+     {t_shift+160n} {vdd} {t_shift+160n+t_edge} 0)
++     {t_sh1} 0 {t_sh1+t_edge} {vdd} {t_sh1+t_read} {vdd} {t_sh1+t_read+t_edge} 0
++     {t_sh2} 0 {t_sh2+t_edge} {vdd} {t_sh2+t_read} {vdd} {t_sh2+t_read+t_edge} 0
++     {t_sh3} 0 {t_sh3+t_edge} {vdd} {t_sh3+t_read} {vdd} {t_sh3+t_read+t_edge} 0
++     {t_sh4} 0 {t_sh4+t_edge} {vdd} {t_sh4+t_read} {vdd} {t_sh4+t_read+t_edge} 0)
 rtm   tm_src  tm_shift  1k
 
 * ----------------------------------------------------------------------------
@@ -62,9 +77,11 @@ xdut  vdd 0 clk vref en rst_n tm_shift tm_sdo vout  truboost
 ctester  tm_sdo  0  5p
 cload    vout    0  100p
 
-* The sink holds i_load above 0.2 V and falls linearly to zero below it.
+* The sink holds i_load above 0.2 V and falls linearly to zero below it,
+* and is off from just before the second enable.
 vload  vout  sink  0
-bload  sink  0  i = {i_load} * min(1, max(v(vout), 0) / 0.2)
+vlevel level  0  pwl(0 1 {t_en2-20n} 1 {t_en2-10n} 0)
+bload  sink  0  i = {i_load} * v(level) * min(1, max(v(vout), 0) / 0.2)
 
 * ----------------------------------------------------------------------------
 * Run

@@ -388,19 +388,24 @@ proc measure::startup_time {time vout enable_at band_low {to inf}} {
     return [expr {$entry - $enable_at}]
 }
 
-# Reads the code shifted out MSB first: a bit at each clock falling edge
-# from the first one after the shift request rises, eight in all. The
-# clock and the request swing to vdd; sdo swings to the rail waveform when
-# one is given, else to vdd.
-proc measure::read_code {time sdo clock shift vdd {from -inf} {to inf} {rail {}}} {
+# The tester's eight sample times after a shift request: the clock's
+# falling edges from the first one after the request rises. The clock and
+# the request swing to vdd.
+proc measure::strobes {time clock shift vdd {from -inf} {to inf}} {
     set half [expr {0.5 * $vdd}]
     set start [first_crossing $time $shift $half rise $from $to]
     set edges [crossings $time $clock $half fall $start $to]
     if {[llength $edges] < 8} {
         error "measure: only [llength $edges] clock edges follow the shift request"
     }
+    return [lrange $edges 0 7]
+}
+
+# Reads the code shifted out MSB first, a bit at each strobe. sdo swings
+# to the rail waveform when one is given, else to vdd.
+proc measure::read_code {time sdo clock shift vdd {from -inf} {to inf} {rail {}}} {
     set code 0
-    foreach at [lrange $edges 0 7] {
+    foreach at [strobes $time $clock $shift $vdd $from $to] {
         set level [value_at $time $sdo $at]
         set high [expr {[llength $rail] > 0 ? [value_at $time $rail $at] : $vdd}]
         if {$level > 0.8 * $high} {
