@@ -94,9 +94,9 @@ cw_sdo   tm_sdo  0    20f
 * ----------------------------------------------------------------------------
 * The code held in the flops just before the first read is the one that
 * both reads must give, so a bit lost in the first read's rotation also
-* fails the second. Each read samples TM_SDO at the eight CLK falling edges
-* after the request, as the tester does, against VDD, which the pin driver
-* swings:
+* fails the second. Each read samples TM_SDO 1 ns before each of the eight
+* CLK rising edges after the request, as the tester does, against VDD,
+* which the pin driver swings:
 * above 80% is a one, below 20% a zero, and a level between is a wrong bit.
 * A measure that fails leaves its vector at -1, and the figures are then
 * not printed, so the row fails.
@@ -162,11 +162,12 @@ foreach start $&t_rd1 $&t_rd2
         let weight = 2 ^ (8 - k)
         let expected = floor(held / weight) - 2 * floor(held / (2 * weight))
         let t_bit = -1
-        meas tran t_bit when v(clk)=$&half fall=$&k td=$&t_request
+        meas tran t_bit when v(clk)=$&half rise=$&k td=$&t_request
         if t_bit < 0
             let broken = 1
-            let t_bit = t_request
+            let t_bit = t_request + 1e-9
         end
+        let t_bit = t_bit - 1e-9
         meas tran level find v(tm_sdo) at=$&t_bit
         let fraction = level / vsup
         if expected = 1

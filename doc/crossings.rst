@@ -178,16 +178,19 @@ mended yet.
 
 The startup_cells testbench runs the whole rail with the counter as its
 synthesised sky130_fd_sc_hd cells in place of the d_cosim model, so that
-the first HOLD meets the counter's own flip-flops. VDD ramps up in 100 ns
-from rest, RST_N rises at 0.2 us and EN at 0.61 us, with 100 pF and 50 uA
-on VOUT. CLK comes through 300 Ohm with 0.2 ns edges and the logic pins
-through 1 kOhm. The code is shifted out with EN high from 3.01 us, with
-TM_SHIFT raised 0.2 ns after a CLK rising edge and TM_SDO read at the CLK
-falling edges. The bench also prints the code kept in the flip-flops just
-before the readout (code_held) and its error against the same crossing.
-The figures below come from signoff sim runs of 2026-12-26 of the counter
-with its HOLD register and its present cell mapping, on schematic
-netlists, one for each crossing.
+the first HOLD meets the counter's own flip-flops and the tester reads the
+flip-flops through the pin driver. VDD ramps up in 100 ns from rest, RST_N
+rises at 0.2 us and EN at 0.61 us, with 100 pF and 50 uA on VOUT. CLK
+comes through 300 Ohm with 0.2 ns edges and the logic pins through 1 kOhm.
+The code is read with EN high from 3.01 us, EN falls at 3.2 us and the
+code is read again from 3.51 us. The rail is enabled again at 4.21 us with
+no load, from an empty rail, and read in the same two ways from 6.01 and
+6.51 us. Each read raises TM_SHIFT 0.2 ns after a CLK rising edge and
+samples TM_SDO 1 ns before each of the next eight rising edges. The bench
+also prints the code kept in the flip-flops at each read (code_held) and
+its error against the same crossing. The figures below come from signoff
+sim runs of 2026-12-26, on schematic netlists, one for each crossing. Two
+values are those after the enables at 50 and 0 uA.
 
 .. list-table::
    :header-rows: 1
@@ -201,38 +204,49 @@ netlists, one for each crossing.
      - ff_hot_rc_low
    * - enable to first 4.2 V crossing, us
      -
-     - 1.459
-     - 1.229
-     - 1.431
-     - 0.696
+     - 1.459, 1.178
+     - 1.229, 1.032
+     - 1.432, 1.127
+     - 0.696, 0.634
    * - first HOLD ahead of the next LCLK rising edge, ns
      -
-     - 17.78
-     - 15.10
-     - 4.31
-     - 18.33
+     - 17.46, 17.60
+     - 15.73, 15.25
+     - 4.29, 13.59
+     - 18.37, 8.30
    * - code kept, error in cycles (held_code)
      - within 2
-     - 73, +0.04
-     - 61, -0.47
-     - 71, -0.57
-     - 34, -0.77
+     - 73, +0.04; 59, +0.11
+     - 62, +0.53; 51, -0.59
+     - 71, -0.58; 57, +0.64
+     - 34, -0.78; 31, -0.71
    * - tester code, error in cycles (tester_code)
      - within 2
-     - 73, +0.04
-     - 61, -0.47
-     - \-
-     - 34, -0.77
+     - 73, +0.04; 59, +0.11
+     - 62, +0.53; 51, -0.59
+     - 71, -0.58; 57, +0.64
+     - 34, -0.78; 31, -0.71
+   * - bits read wrong over the four reads (tester_pin_rail)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - latest time to the new bit's level after its CLK rising edge, ns
+     -
+     - 9.38
+     - 8.71
+     - 11.71
+     - 5.52
    * - stress_lv_v, V
      - at most 1.98
-     - 1.735
-     - 1.754
-     - 1.780
-     - 1.686
+     - 1.783
+     - 1.862
+     - 1.916
+     - 1.793
 
-At ss_cold_rc_high the logic rail stands at about 1.38 V, LCLK rises 2.7
-ns after CLK with a 10-90% edge of 2.4 ns, and TM_SDO reaches 80% or 20%
-of VDD into the tester's 5 pF 0.4 to 1.8 ns after the CLK falling edge at
-which it is read (0.73 V of 1.62 V at the second bit). The tester code is
-therefore not read at that crossing, and the miss is on the pending list,
-while the code kept in the flip-flops is within 0.6 cycle.
+At ss_cold_rc_high the logic rail falls to 1.35 V during the read after
+the first disable, and TM_SDO reaches 80% or 20% of VDD up to 11.7 ns
+after the rising edge that shifts it, so it has settled 7.3 ns before its
+sample. Every bit at every crossing stands at 0 or 100% of VDD at its
+sample.

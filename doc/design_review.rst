@@ -488,3 +488,10 @@ the same day on the first cut.
      - HOLD enters one flip-flop; start value 1.
      - hold_timing: code held plus one at every HOLD time and corner (CI
        run of 6eb15cc); startup_cells at crossings.
+   * - 35
+     - At ss_cold TM_SDO reached 80% of VDD up to 11.0 ns after its
+       shifting edge, past the falling-edge sample.
+     - medium
+     - Sample 1 ns before each CLK rising edge.
+     - startup_cells: no bit wrong at tt, ss_cold and ff_hot (runs of
+       2026-12-26).

@@ -947,3 +947,22 @@ capacitors of each cell and renumbers them, so every build gives the same
 netlist byte for byte. The spread shows how much a stress figure of the
 counter's cells can move with nothing in the circuit changed, against the
 18 mV margin of counter_current at ss_cold.
+
+72. Tester sample ahead of TM_SDO at ss_cold
+--------------------------------------------
+
+The tester read TM_SDO at the CLK falling edge, 10 ns after the rising
+edge that shifts it. A new bit reaches the pin only after LCLK's delay in
+clkgen, the flip-flop's clock-to-output on VDDL and the sdodrv taper into
+5 pF, and in the whole rail with the counter as cells at ss_cold it
+reached 80% of VDD 10.4 to 11.0 ns after that edge. Over four reads, with
+EN high and low after enables at 50 and 0 uA, 8 bits stood at 0.60 to
+0.73 of VDD at the sample and no code was read (startup_cells bench,
+signoff sim runs of 2026-12-26). The tester_pin bench had passed, because
+its tap holds HOLD high, so the pump puts no load on VDDL, and the
+regulation bench reads the d_cosim counter, whose bridge switches at once.
+The tester now samples TM_SDO 1 ns before each of the eight CLK rising
+edges of a read. TM_SDO leaves its old level no sooner than 3.59 ns after
+a rising edge (ff_hot), and every bit of the four reads stands at 0 or
+100% of VDD at its sample at tt, ss_cold and ff_hot and at the four
+crossings (signoff sim runs of the same day with the new sample times).

@@ -388,17 +388,26 @@ proc measure::startup_time {time vout enable_at band_low {to inf}} {
     return [expr {$entry - $enable_at}]
 }
 
-# The tester's eight sample times after a shift request: the clock's
-# falling edges from the first one after the request rises. The clock and
-# the request swing to vdd.
+# The tester's eight sample times after a shift request, each strobe_lead
+# ahead of one of the first eight clock rising edges after the request
+# rises. The clock and the request swing to vdd.
+namespace eval measure {
+    variable strobe_lead 1e-9
+}
+
 proc measure::strobes {time clock shift vdd {from -inf} {to inf}} {
+    variable strobe_lead
     set half [expr {0.5 * $vdd}]
     set start [first_crossing $time $shift $half rise $from $to]
-    set edges [crossings $time $clock $half fall $start $to]
+    set edges [crossings $time $clock $half rise $start $to]
     if {[llength $edges] < 8} {
         error "measure: only [llength $edges] clock edges follow the shift request"
     }
-    return [lrange $edges 0 7]
+    set result {}
+    foreach edge [lrange $edges 0 7] {
+        lappend result [expr {$edge - $strobe_lead}]
+    }
+    return $result
 }
 
 # Reads the code shifted out MSB first, a bit at each strobe. sdo swings

@@ -113,7 +113,7 @@ if {[catch {
         foreach at [measure::strobes $time $clk $tm_shift $vdd [expr {$shift - 1e-9}] $to] \
                 expected [split [format %08b $held] ""] {
             set fraction [expr {[measure::value_at $time $tm_sdo $at] / $vdd}]
-            lappend levels [format %.2f $fraction]
+            lappend levels [format %.2f [expr {abs($fraction) < 0.005 ? 0.0 : $fraction}]]
             set margin [expr {$expected ? $fraction : 1.0 - $fraction}]
             set margin_min [expr {min($margin_min, $margin)}]
             if {$margin <= 0.8} { incr wrong }

@@ -203,7 +203,7 @@ test code-4 {a readout with too few edges fails} -body {
     set wave [load_case readout.txt {clock shift sdo}]
     measure::read_code [dict get $wave time] [dict get $wave sdo] \
         [dict get $wave clock] [dict get $wave shift] 1.8 0 200e-9
-} -returnCodes error -match glob -result {*only 6 clock edges*}
+} -returnCodes error -match glob -result {*only 5 clock edges*}
 
 test code-5 {a readout on a 1.4 V rail is read against that rail} -body {
     set wave [load_case readout.txt {clock shift sdo}]
@@ -218,6 +218,24 @@ test code-5 {a readout on a 1.4 V rail is read against that rail} -body {
          [catch {measure::read_code [dict get $wave time] $low \
               [dict get $wave clock] [dict get $wave shift] 1.8}]
 } -result {150 1}
+
+test code-6 {bits that change 12 ns after their edge, past the falling edge, read right} -body {
+    set wave [load_case readout.txt {clock shift sdo}]
+    set sdo [dict get $wave sdo]
+    set late [concat [lrepeat 120 [lindex $sdo 0]] [lrange $sdo 0 end-120]]
+    measure::read_code [dict get $wave time] $late \
+        [dict get $wave clock] [dict get $wave shift] 1.8
+} -result 150
+
+test code-7 {each strobe is 1 ns ahead of a clock rising edge} -body {
+    set wave [load_case readout.txt {clock shift sdo}]
+    set result {}
+    foreach at [measure::strobes [dict get $wave time] [dict get $wave clock] \
+            [dict get $wave shift] 1.8] {
+        lappend result [format %.0f [expr {$at * 1e9}]]
+    }
+    set result
+} -result {109 129 149 169 189 209 229 249}
 
 # ----------------------------------------------------------------------------
 # Worst of several
