@@ -20,7 +20,7 @@ The signal flow is shown below.
 
 ## 2. Results
 
-The figures below come from the CI run of commit 6eb15cc (2026-12-26, `.ci/run` on a clean clone with HOME unset, 69.8 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN: every row that is built was met at every corner but the junction figure and the stretch efficiency, the planted divider fault was caught, the ten samples of the band bench gave output means of 4.206 to 4.274 V, and the comparator offset sigma was 2.58 mV. The open rows are the model, logic and flow rows, the stretch efficiency and the junction figure; all but the stretch row are on the pending list. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench, and the reenable row gives the worse of its two loads.
+The figures below come from the CI run of commit fcf378f (2026-12-26, `.ci/run` on a clean clone with HOME unset, 58.3 minutes of wall time on eight cores), on schematic netlists, with the logic on VDDL at 1.5 V from the regulator, the kit's junction diodes on the pump's deep n-wells and serial PMOS n-wells, and TM_SDO driven from VDD. The run ended SIGNOFF OPEN: every row that is built was met at every corner but the junction figure, the counter cells' stress in the startup_cells bench at ss_cold and the stretch efficiency, the planted divider fault was caught, the ten samples of the band bench gave output means of 4.206 to 4.274 V, and the comparator offset sigma was 2.58 mV. The open rows are the model, logic and flow rows, the stretch efficiency, the junction figure and stress_lv_startup_cells; all but the stretch row are on the pending list. The ldo bench runs at three supplies per corner, and its phase margin is the worse of VDD 1.8 and 1.98 V. Two values are the two load windows (50 uA, 0 uA) or the two enables of the regulation bench, and the reenable row gives the worse of its two loads.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -53,17 +53,17 @@ The figures below come from the CI run of commit 6eb15cc (2026-12-26, `.ci/run` 
 | hold_stop_spread (project) | at most 1 | 0 | 0 | 0 | hold_timing |
 | model_startup, logic_bench, logic_reset, flow rows | | not built yet (pending) | | | |
 
-The startup_cells rows, whose bench the CI run of commit 6eb15cc did not run, come from signoff sim runs of 2026-12-26 with the tester's sample 1 ns before each CLK rising edge, and their two values are those after the enables at 50 and 0 uA. In that bench the counter's cells reach 2.017 V at ss_cold, across an o21ai_1 at the LCLK rising edge that takes the second enable's first HOLD, and that miss is on the pending list.
+The two values of the startup_cells rows are those after its enables at 50 and 0 uA. In that bench the counter's cells reach 2.017 V at ss_cold, across an o21ai_1 at the LCLK rising edge that takes the second enable's first HOLD, and that miss is on the pending list.
 
 The junction figure well_forward is the largest forward bias over time of every MOS source and drain junction to its bulk and of every kit diode in the netlist, printed with the worst device, its terminals and the time. It reads about 1 V at every corner, at the stage-2 gate-inverter PMOS drain above its serial PMOS well during start-up, while V1 is still below VDD. The serial PMOS wells themselves now lag their flying nodes by at most 0.70 V at tt, against 1.02 V before their switches were widened to 24/0.5, and the cross-coupled NMOS drains, the resting stage-1 flying nodes and stage 2's resting gate nodes are also over the limit. Three recorded attempts showed that sizing cannot bring these within 0.3 V, and the fix needs a change of the pump's rest state and well arrangement, so the row stays on the pending list with the attempts. The other benches that print the figure read 0.27 to 0.34 V (divider), 0.27 to 0.41 V (counter_current), 0.42 to 0.47 V (tester_pin, inside the kit's flip-flops just after EN falls), 0.43 to 0.49 V (hold_timing), 0.66 to 0.86 V (disabled), 0.66 to 1.06 V (clkgen_stress), 0.96 to 1.17 V (doubler_current), 0.95 to 1.16 V (reenable) and 1.09 to 1.10 V (band), same CI run. The divider's p-well junction is still a linear capacitor, because the kit's pw2dn diode with its anode off ground stops ngspice.
 
 The wider well switches and the stage-2 gate inverters of 8/0.5 and 4/0.5 raise the pump current at 4.2 V at ss_cold from 103.6 to 120.5 uA, and with the 1.40 V phases that clkgen gives from VDDL it is 114.9 uA (doubler_current at ss_cold with its phases set to 1.40 V in a scratch copy, run of 2026-12-25). The disabled current at ff_hot rose from 1.12 to 2.03 uA with the change of the wells. After a disable, and after a power-up from rest, the disabled current is higher for several microseconds while the logic rail's standing loop settles (4.76 uA 2 to 3 us after a power-up from rest, from the pending list). VOUT still rises to about 4.32 V after the first hold at tt and ff_hot, whose cause is not yet traced. The 50 uA ripple at tt and ff_hot reads 70 and 115 mV. It read 122 and 130 mV in the CI run of commit b5cfc10, before the divider's compensation moved behind its switch, and which part of that change lowered it was not traced.
 
-The tester pin TM_SDO swings to VDD through `sdodrv`. The tester_pin bench holds the code 01010101 in the transistor counter and reads it through 5 pF with EN high and with EN low, sampling 1 ns before each CLK rising edge as the tester does. Every bit is read correctly and stands at 0 or 100% of VDD at its sample at every corner, VDDL droops by 40 to 78 mV over a read, and the peak pin current is 2.3 to 5.8 mA (signoff sim runs of 2026-12-26). Its tap holds HOLD high through both reads, so the pump is frozen and puts no load on VDDL.
+The tester pin TM_SDO swings to VDD through `sdodrv`. The tester_pin bench holds the code 01010101 in the transistor counter and reads it through 5 pF with EN high and with EN low, sampling 1 ns before each CLK rising edge as the tester does. Every bit is read correctly and stands at 0 or 100% of VDD at its sample at every corner, VDDL droops by 40 to 78 mV over a read, and the peak pin current is 2.3 to 5.8 mA (CI run of commit fcf378f). Its tap holds HOLD high through both reads, so the pump is frozen and puts no load on VDDL.
 
-The startup_cells bench reads the code from the whole rail with the counter as its cells. It enables the rail at 50 uA and reads the code with EN high while the rail regulates and again 0.3 us after the disable, then does the same after an enable at 0 uA from an empty rail. The rows tester_pin_rail and tester_code_cells judge these reads. TM_SDO reaches the new bit's level (80% or 20% of VDD) at most 6.96, 11.04 and 5.61 ns after the CLK rising edge that shifts it at tt, ss_cold and ff_hot, and leaves the old level no sooner than 4.67, 7.11 and 3.59 ns after it, so the sample 1 ns before the next rising edge has 8.0 ns to spare at ss_cold and 4.6 ns at ff_hot. Every code read equals the code kept in the flip-flops and lies 0.39 to 1.27 cycles below the cycles to the first 4.2 V crossing (signoff sim runs of 2026-12-26), where the regulation bench with the d_cosim counter gives -0.49 to +0.19 cycles.
+The startup_cells bench reads the code from the whole rail with the counter as its cells. It enables the rail at 50 uA and reads the code with EN high while the rail regulates and again 0.3 us after the disable, then does the same after an enable at 0 uA from an empty rail. The rows tester_pin_rail and tester_code_cells judge these reads. TM_SDO reaches the new bit's level (80% or 20% of VDD) at most 6.96, 11.04 and 5.61 ns after the CLK rising edge that shifts it at tt, ss_cold and ff_hot, and leaves the old level no sooner than 4.67, 7.11 and 3.59 ns after it, so the sample 1 ns before the next rising edge has 8.0 ns to spare at ss_cold and 4.6 ns at ff_hot. Every code read equals the code kept in the flip-flops and lies 0.39 to 1.27 cycles below the cycles to the first 4.2 V crossing (CI run of commit fcf378f), where the regulation bench with the d_cosim counter gives -0.49 to +0.19 cycles.
 
-The hold_timing bench runs the counter's cells with the logic rail's regulator, clkgen and the comparator, and drives the counter's HOLD from a source that follows VDDL, through 5 kOhm, in place of the comparator's output. It enables the counter 18 times, and in each window HOLD rises 0.5 ns later against CLK, so it reaches the counter from just after an LCLK rising edge to about 6 ns ahead of one. The bench reads the code held just before the first LCLK rising edge after HOLD and the code kept at the end of the window. hold_stop_counts is the fewest counts from the one to the other over the windows and hold_stop_spread the most less the fewest. Every window kept the code held plus one at every corner (CI run of commit 6eb15cc). How late in the cycle HOLD comes is set by the comparator's overdrive at its first decision, which nothing controls.
+The hold_timing bench runs the counter's cells with the logic rail's regulator, clkgen and the comparator, and drives the counter's HOLD from a source that follows VDDL, through 5 kOhm, in place of the comparator's output. It enables the counter 18 times, and in each window HOLD rises 0.5 ns later against CLK, so it reaches the counter from just after an LCLK rising edge to about 6 ns ahead of one. The bench reads the code held just before the first LCLK rising edge after HOLD and the code kept at the end of the window. hold_stop_counts is the fewest counts from the one to the other over the windows and hold_stop_spread the most less the fewest. Every window kept the code held plus one at every corner (CI run of commit fcf378f). How late in the cycle HOLD comes is set by the comparator's overdrive at its first decision, which nothing controls.
 
 The reenable bench enables the whole rail from rest, disables it about 0.6 us after the band entry at ss_cold, and enables it again after each of four disables, 20, 50, 100 and 300 ns later, while the discharge switch is still emptying the rail, at 0 and at 50 uA. Each later enable stays on for 4.6 us, and the post script fails unless at least 3 us follow its band entry. reenable_band is the largest 200 ns mean of VOUT from each band entry to the next disable. The rail held 1.7 to 3.9 V at the enables 20 to 100 ns after a disable. The largest mean at each corner came at 0 uA after the 300 ns gap, which is a start-up from rest and carries the overshoot after the first hold that every start-up shows. The bench also prints VOUT at each enable, the tap less 3/14 of VOUT at the first hold after it, and the peak of VOUT.
 
@@ -73,7 +73,7 @@ The project rows hold the pump's headroom and timing, the divider's tracking, th
 
 Every bench with transistors prints `stress_lv_v` and `stress_hv_v`, the largest voltage over time across any two terminals of any 1.8 V or g5v0d10v5 MOS in the netlist that ran, with the device, terminal pair and time of the worst, and the junction figure `well_forward_v`. The MOS inside the kit's standard cells count as 1.8 V devices. The deck writes each transient with all node voltages as `stress.raw`, `stress2.raw` and so on (regulation, band, reenable, hold_timing and startup_cells save only the MOS and diode terminals, from the lists that `scripts/save_nodes.tcl` generates), and its post script is `scripts/stress_post.tcl` or one that calls it. The script flattens the simulated `run.sp`, fails if its MOS or diodes differ from those in ngspice's expanded listing of the same netlist or if a node pair cannot be formed from a raw file, and deletes the raw files after measuring. A bench without devices of one class prints a line saying so in place of that figure.
 
-The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 2.8 to 11.3 CPU minutes in the CI run, against 20.0, 17.7 and 19.9 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. In the tenth sample the comparator decided to run with the tap 12 to 22 mV above VREF in the 0.15 us before the step to 0 uA, with CLKC's reset between decisions 1 to 5 ns long or missing, so VOUT rose to 4.35 V and the 0 uA hold lasted about 8 us. The bench therefore runs up to 16 us, and the wrong decisions are on the pending list (comparator_reset). The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 24.2 to 34.1 CPU minutes, and each of the three hold_timing runs, 3.9 us of the regulator, clkgen, the comparator and the counter's cells, 16.4 to 18.6 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed, the tester_pin and hold_timing runs ended last, and the whole of CI took 69.8 minutes of wall time on the eight cores, against 71.9 and 72.4 minutes in the CI runs of commits 4f3f962 and af3da2d and the 40 minutes of the budget, so `ci_time` is on the pending list.
+The ten mismatch samples of the output band run the band bench, the whole circuit with one enable at 50 uA, the step to 0 uA on a HOLD rising edge and one whole hold period at 0 uA, after which the run stops. A sample took 2.3 to 8.7 CPU minutes in the CI run, against 15.1, 12.7 and 15.0 minutes for the regulation bench at tt, ss_cold and ff_hot, which is still over its budget of 8 minutes, so `regulation_cpu` stays on the pending list. Its 50 uA mean reads up to about 15 mV above the regulation bench's, because its window is shorter and the overshoot after the first hold has not quite decayed. In the tenth sample the comparator decided to run with the tap 12 to 22 mV above VREF in the 0.15 us before the step to 0 uA, with CLKC's reset between decisions 1 to 5 ns long or missing, so VOUT rose to 4.35 V and the 0 uA hold lasted about 8 us. The bench therefore runs up to 16 us, and the wrong decisions are on the pending list (comparator_reset). The clkgen_stress bench takes a largest step of 0.2 ns, which gave the same edge times within 30 ps as 0.1 ns with 28% fewer time points at tt (runs of 2026-12-25). Each of the six reenable runs, 21.4 us of the whole rail, took 14.9 to 20.2 CPU minutes, each of the three startup_cells runs, 6.7 us of the whole rail with the counter's cells, 22.1 to 23.4 CPU minutes, and each of the three hold_timing runs, 3.9 us of the regulator, clkgen, the comparator and the counter's cells, 11.2 to 13.7 CPU minutes. In the CI run the regulation and band runs started first, the reenable runs followed, the startup_cells runs ended last, and the whole of CI took 58.3 minutes of wall time on the eight cores, against 69.8 minutes in the CI run of commit 6eb15cc and the 40 minutes of the budget, so `ci_time` is on the pending list.
 
 The block testbenches were also run at the crossings of the specification's ranges (slow and hot or fast and cold at 1.62 V, and the passives against the transistors). The slow, cold crossing with resistors and capacitors high stops two testbenches and misses the regulator's phase margin and the divider's tracking, and the fast, hot crossing with them low misses the divider's tracking. The document Corner crossings gives the run and its table, and the misses are on the pending list. The block testbenches were run there on the design of commit 487f22f and have not been run again since. The whole rail with the counter as its cells (startup_cells bench) was run at the four crossings (signoff sim runs of 2026-12-26). Every bit of its four reads is read right, and the codes are within 0.78 cycle of the first 4.2 V crossing at every crossing.
 
